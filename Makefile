@@ -1,0 +1,70 @@
+# Agalume LC lens driver: build and check.
+#   make sim     the main job: the whole driver at typical, VREF 1.5 V (figures + plot)
+#   make check   everything from source, the short tests and signoff on each configuration
+SHELL := /bin/bash
+export TMPDIR := /tmp
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CTRL := ctrl_clk ctrl_ch
+CTRL_SPICE := $(CTRL:%=build/ctrl/%.spice)
+
+.PHONY: all ctrl sim tables test check clean ctrl-bench ctrl-reset flow
+all: ctrl
+
+# ---------------------------------------------------------------- controller
+# Yosys (synthesis to sky130_fd_sc_hd), then OpenROAD's CDL writer adds the cells' power pins.
+# The result is the SPICE leaf that every whole-driver deck simulates as kit transistor cells.
+ctrl: $(CTRL_SPICE)
+build/ctrl/%.v: rtl/%.sv scripts/synth_ctrl.tcl
+	@mkdir -p build/ctrl
+	TOP=$* SRC=$< OUT=$@ yosys -q -c scripts/synth_ctrl.tcl > build/ctrl/$*.yosys.log 2>&1 \
+	  || { tail -20 build/ctrl/$*.yosys.log; exit 1; }
+build/ctrl/%.spice: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py
+	TOP=$* NETLIST=$< OUT=build/ctrl/$*.cdl openroad -no_init -exit scripts/ctrl_cdl.tcl \
+	  > build/ctrl/$*.openroad.log 2>&1 || { tail -20 build/ctrl/$*.openroad.log; exit 1; }
+	$(PYTHON) scripts/ctrl_ports.py build/ctrl/$*.cdl $* cells/agalume.spice cells/agalume_ch.spice
+	cp build/ctrl/$*.cdl $@
+
+# ---------------------------------------------------------------- main job
+sim: ctrl
+	$(SIGNOFF) sim signoff/agalume.toml reg_1v5 --corner tt --out build/signoff/sim
+	$(PYTHON) scripts/plot_sim.py build/signoff/sim/spec/reg_1v5/tt build/sim_reg_1v5.png
+
+# ---------------------------------------------------------------- gm/ID and delay tables
+# Written by scripts/gmid.py through signoff's corner headers; copied to docs/tables/.
+tables: ctrl
+	$(SIGNOFF) sim signoff/agalume.toml gmid --corner tt,slow,fast --out build/signoff/tables
+	@mkdir -p docs/tables
+	for c in tt slow fast; do cp build/signoff/tables/spec/gmid/$$c/gmid_$$c.csv build/signoff/tables/spec/gmid/$$c/delay_$$c.csv docs/tables/; done
+
+# ---------------------------------------------------------------- short tests
+test:
+	@mkdir -p build/tests
+	iverilog -g2012 -o build/tests/ctrl_r2 tests/ctrl_r2_tb.sv rtl/ctrl_ch.sv
+	vvp -N build/tests/ctrl_r2
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- everything
+check: ctrl test
+	@for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; \
+	  $(SIGNOFF) run $$cfg || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+# ---------------------------------------------------------------- controller benches (Icarus)
+SC_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ctrl-bench:
+	@mkdir -p build/tests
+	@iverilog -g2012 -o build/tests/ctrl_tb tests/ctrl_tb.sv rtl/ctrl_clk.sv rtl/ctrl_ch.sv
+	@vvp -N build/tests/ctrl_tb | grep -v '\$$finish'
+ctrl-reset: build/ctrl/ctrl_clk.v build/ctrl/ctrl_ch.v
+	@mkdir -p build/tests
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/tests/ctrl_reset tests/ctrl_reset_tb.sv \
+	  build/ctrl/ctrl_clk.v build/ctrl/ctrl_ch.v $(SC_V)/primitives.v $(SC_V)/sky130_fd_sc_hd.v
+	@vvp -N build/tests/ctrl_reset | grep -v '\$$finish'
+flow:
+	bash scripts/flow.sh build/flow

@@ -1,0 +1,17 @@
+* rampup: whole driver, VREF steps 0 -> 2.4 V (100 ns edge) at 50 us with VDC starting from
+* 0 V; time until VDC settles within 3 % of 7.2 V (scripts/settle.py, from vdc.txt).
+* The locked row runs it at a 2.7 V cell at every corner. Prints t_settle_us, peak_mv.
+.include cells/agalume.spice
+.param ten=0.5u
+vbat vbat 0 {vdd}
+vlog vlogic 0 {vlogic}
+vlb vlb 0 {vlogic}
+vref vref_src 0 pwl(0 0 50u 0 50.1u 2.4)
+.include benches/drive.inc
+.save v(vdc)
+.tran 20n 1.25m 0 100n
+.control
+run
+wrdata vdc.txt v(vdc)
+.endc
+.end
