@@ -19,16 +19,25 @@ build/ctrl/%.v: rtl/%.sv scripts/synth_ctrl.tcl
 	@mkdir -p build/ctrl
 	TOP=$* SRC=$< OUT=$@ yosys -q -c scripts/synth_ctrl.tcl > build/ctrl/$*.yosys.log 2>&1 \
 	  || { tail -20 build/ctrl/$*.yosys.log; exit 1; }
-build/ctrl/%.spice: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py
+# The kit cells it uses are extracted from the kit's layout views by Magic (device junctions
+# and node capacitances of at least CTHRESH fF, no resistance): the kit's own SPICE views carry
+# neither, and there the flops' internal nodes switch in picoseconds (docs/failures.md, 27).
+CTHRESH := 0.1
+build/ctrl/%.spice: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py scripts/extract_sc.tcl scripts/ctrl_leaf.py
 	TOP=$* NETLIST=$< OUT=build/ctrl/$*.cdl openroad -no_init -exit scripts/ctrl_cdl.tcl \
 	  > build/ctrl/$*.openroad.log 2>&1 || { tail -20 build/ctrl/$*.openroad.log; exit 1; }
 	$(PYTHON) scripts/ctrl_ports.py build/ctrl/$*.cdl $* cells/agalume.spice cells/agalume_ch.spice
-	cp build/ctrl/$*.cdl $@
+	@mkdir -p build/ctrl/sc_$*
+	CELLS="$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' build/ctrl/$*.cdl | sort -u | tr '\n' ' ')" \
+	  OUT=build/ctrl/sc_$* CTHRESH=$(CTHRESH) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/extract_sc.tcl \
+	  > build/ctrl/sc_$*.magic.log 2>&1 || { tail -20 build/ctrl/sc_$*.magic.log; exit 1; }
+	$(PYTHON) scripts/ctrl_leaf.py build/ctrl/$*.cdl build/ctrl/sc_$* $@
 
 # ---------------------------------------------------------------- main job
 sim: ctrl
 	$(SIGNOFF) sim signoff/agalume.toml reg_1v5 --corner tt --out build/signoff/sim
-	$(PYTHON) scripts/plot_sim.py build/signoff/sim/spec/reg_1v5/tt build/sim_reg_1v5.png
+	$(PYTHON) scripts/plot_sim.py build/signoff/sim/spec/reg_1v5/tt/reg.raw build/sim_reg_1v5.png
 
 # ---------------------------------------------------------------- gm/ID and delay tables
 # Written by scripts/gmid.py through signoff's corner headers; copied to docs/tables/.

@@ -107,5 +107,7 @@ if t_start_step_us < 0
   let t_start_step_us = 0
 end
 print ibias_ua iunit_n_ua iunit_p_ua t_start_us t_start_step_us
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

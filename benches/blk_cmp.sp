@@ -120,5 +120,7 @@ if (f3 - 20.005e-6)*1e6 > delay_us_2v4
   let delay_us_2v4 = (f3 - 20.005e-6)*1e6
 end
 print delay_us_0v3 delay_us_1v5 delay_us_2v4
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

@@ -91,5 +91,7 @@ if mc > vmim_max_v
   let vmim_max_v = mc
 end
 print step_err_mv_dn step_err_mv_up step_err_mv_pk mid_err_mv vmim_max_v
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

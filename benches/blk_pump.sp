@@ -11,10 +11,14 @@ pump_core block bench: 1x, 2x, 3x transfers into the reservoir stand-in, C_eff p
 *   vdc_end_v                     vdc at the end of the run
 *   gap_min_ns                    smallest non-overlap over the conflicting switch pairs, taken at
 *                                 the last cycle of each mode: a switch counts as on once its
-*                                 |Vgs| (PMOS: from its n-well, i.e. its higher terminal) passes
-*                                 0.6 V, below every corner's threshold
+*                                 |Vgs| (PMOS: from its higher terminal; NMOS: from its lower)
+*                                 passes 0.6 V, below every corner's threshold
 *   vboot_max_v, vfly_max_v       largest voltage on a bootstrap MIM and on a flying MIM (5 V range)
-*   vgs_sw_max_v                  largest |Vgs| seen by the main top switches (from their wells)
+*   vgs_sw_max_v                  largest |Vgs| seen by the main top switches (from the higher
+*                                 terminal)
+*   vdcsw_p1_vgs_v                largest |Vgs| of t_bvdc / t_avdc in the first 0.3 us of the
+*                                 phase 1 after the last 3x / 2x transfer, while the top falls and
+*                                 vdc stands above it (must stay below the switch threshold)
 
 .param tper=10u t0=1u
 .param t12={t0+8*tper+2.5u} t23={t0+16*tper+2.5u}
@@ -78,16 +82,16 @@ Clc vdc vss 10p
 Rlc vdc vss 10Meg
 
 * ---- probes (bench B-sources reading differences; they load nothing)
-* switch overdrive: gate below the switch's n-well (PMOS) or gate above source (NMOS)
-Bov_cta ov_cta 0 V = v(xdut.mca)-v(xdut.g_cta)
-Bov_ctb ov_ctb 0 V = v(xdut.mcb)-v(xdut.g_ctb)
-Bov_av ov_av 0 V = v(xdut.m_av)-v(xdut.g_av)
-Bov_bv ov_bv 0 V = v(xdut.m_bv)-v(xdut.g_bv)
-Bov_abb ov_abb 0 V = v(xdut.mca)-v(xdut.g_abb)
-Bov_pa ov_pa 0 V = v(xdut.m_pa)-v(xdut.g_pa)
-Bov_pb ov_pb 0 V = v(xdut.m_pb)-v(xdut.g_pb)
+* switch overdrive |Vgs| as the rating reads it: PMOS from its higher terminal, NMOS from its lower
+Bov_cta ov_cta 0 V = max(v(vbat),v(xdut.at1))-v(xdut.g_cta)
+Bov_ctb ov_ctb 0 V = max(v(vbat),v(xdut.bt1))-v(xdut.g_ctb)
+Bov_av ov_av 0 V = max(v(xdut.at1),v(vdc))-v(xdut.g_av)
+Bov_bv ov_bv 0 V = max(v(xdut.bt1),v(vdc))-v(xdut.g_bv)
+Bov_abb ov_abb 0 V = max(v(xdut.at1),v(xdut.bb))-v(xdut.g_abb)
+Bov_pa ov_pa 0 V = max(v(xdut.at1),v(xdut.at23))-v(xdut.g_pa)
+Bov_pb ov_pb 0 V = max(v(xdut.bt1),v(xdut.bt23))-v(xdut.g_pb)
 Bov_ab ov_ab 0 V = v(vbat)-v(xdut.g_ab)
-Bov_bvn ov_bvn 0 V = v(xdut.g_bvn)-v(vdc)
+Bov_bvn ov_bvn 0 V = v(xdut.g_bvn)-min(v(xdut.bt1),v(vdc))
 * bootstrap and flying MIM voltages
 Bvba vba 0 V = v(xdut.mca)-v(xdut.la)
 Bvbb vbb 0 V = v(xdut.mcb)-v(xdut.lb)
@@ -97,8 +101,8 @@ Bvfb1 vfb1 0 V = abs(v(xdut.bt1)-v(xdut.bb))
 Bvfb2 vfb2 0 V = abs(v(xdut.bt23)-v(xdut.bb))
 
 .ic v(vdc)=0.6 v(rmid)=0.3
-.tran 5n 261u
-.save v(vdc) v(vbat) v(xdut.g_cb) v(ov_cta) v(ov_ctb) v(ov_av) v(ov_bv) v(ov_abb) v(ov_pa) v(ov_pb)
+.tran 5n 262u
+.save v(vdc) v(vbat) v(xdut.g_cba) v(ov_cta) v(ov_ctb) v(ov_av) v(ov_bv) v(ov_abb) v(ov_pa) v(ov_pb)
 + v(ov_ab) v(ov_bvn) v(vba) v(vbb) v(vfa1) v(vfa2) v(vfb1) v(vfb2) v(ack1) v(ack2)
 
 * ---- vdc per mode
@@ -126,17 +130,17 @@ Bvfb2 vfb2 0 V = abs(v(xdut.bt23)-v(xdut.bb))
 .meas tran a6 WHEN v(ov_ctb)=0.6 RISE=1 TD={t0+7*tper+9.9u}
 .meas tran gap1x_ns param='1e9*min(min(a2-a1,a3-a1),min(a6-a4,a6-a5))'
 * 2x: c_bot vs t_abot, c_top(A1) vs t_avdc
-.meas tran b1 WHEN v(xdut.g_cb)=0.6 FALL=1 TD={t0+15*tper+4.9u}
+.meas tran b1 WHEN v(xdut.g_cba)=0.6 FALL=1 TD={t0+15*tper+4.9u}
 .meas tran b2 WHEN v(ov_ab)=0.6 RISE=1 TD={t0+15*tper+4.9u}
 .meas tran b3 WHEN v(ov_cta)=0.6 FALL=1 TD={t0+15*tper+4.9u}
 .meas tran b4 WHEN v(ov_av)=0.6 RISE=1 TD={t0+15*tper+4.9u}
 .meas tran b5 WHEN v(ov_ab)=0.6 FALL=1 TD={t0+15*tper+9.9u}
-.meas tran b6 WHEN v(xdut.g_cb)=0.6 RISE=1 TD={t0+15*tper+9.9u}
+.meas tran b6 WHEN v(xdut.g_cba)=0.6 RISE=1 TD={t0+15*tper+9.9u}
 .meas tran b7 WHEN v(ov_av)=0.6 FALL=1 TD={t0+15*tper+9.9u}
 .meas tran b8 WHEN v(ov_cta)=0.6 RISE=1 TD={t0+15*tper+9.9u}
 .meas tran gap2x_ns param='1e9*min(min(b2-b1,b4-b3),min(b6-b5,b8-b7))'
 * 3x: c_bot vs t_abot and t_abb, c_top(A1) vs t_abb, c_top(B1) vs t_bvdc
-.meas tran c1 WHEN v(xdut.g_cb)=0.6 FALL=1 TD={t0+25*tper+4.9u}
+.meas tran c1 WHEN v(xdut.g_cba)=0.6 FALL=1 TD={t0+25*tper+4.9u}
 .meas tran c2 WHEN v(ov_ab)=0.6 RISE=1 TD={t0+25*tper+4.9u}
 .meas tran c3 WHEN v(ov_abb)=0.6 RISE=1 TD={t0+25*tper+4.9u}
 .meas tran c4 WHEN v(ov_cta)=0.6 FALL=1 TD={t0+25*tper+4.9u}
@@ -145,13 +149,17 @@ Bvfb2 vfb2 0 V = abs(v(xdut.bt23)-v(xdut.bb))
 .meas tran c7 WHEN v(ov_ab)=0.6 FALL=1 TD={t0+25*tper+9.9u}
 .meas tran c8 WHEN v(ov_abb)=0.6 FALL=1 TD={t0+25*tper+9.9u}
 .meas tran c9 WHEN v(ov_bv)=0.6 FALL=1 TD={t0+25*tper+9.9u}
-.meas tran c10 WHEN v(xdut.g_cb)=0.6 RISE=1 TD={t0+25*tper+9.9u}
+.meas tran c10 WHEN v(xdut.g_cba)=0.6 RISE=1 TD={t0+25*tper+9.9u}
 .meas tran c11 WHEN v(ov_cta)=0.6 RISE=1 TD={t0+25*tper+9.9u}
 .meas tran c12 WHEN v(ov_ctb)=0.6 RISE=1 TD={t0+25*tper+9.9u}
 .meas tran gap3x_a param='min(min(c2-c1,c3-c1),min(c3-c4,c6-c5))'
 .meas tran gap3x_b param='min(min(c10-c7,c10-c8),min(c11-c8,c12-c9))'
 .meas tran gap3x_ns param='1e9*min(gap3x_a,gap3x_b)'
 .meas tran gap_min_ns param='min(min(gap1x_ns,gap2x_ns),gap3x_ns)'
+* the vdc switches must stay off while the tops fall at the start of phase 1 (vdc above the top)
+.meas tran ovbv_p1 max v(ov_bv) from={t0+25*tper+10.0u} to={t0+25*tper+10.3u}
+.meas tran ovav_p1 max v(ov_av) from={t0+15*tper+10.0u} to={t0+15*tper+10.3u}
+.meas tran vdcsw_p1_vgs_v param='max(ovbv_p1,ovav_p1)'
 
 * ---- stress on MIMs and main switches over the whole run
 .meas tran vboota max v(vba)

@@ -67,5 +67,7 @@ let lp_offset_mv = (vrh - lph)*1000
 let su_offset_mv = (suh - vrh)*1000
 print lp_offset_mv su_offset_mv
 print idle_na t_settle_us undershoot_mv vdc_end_mv isink_max_ua
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

@@ -84,5 +84,7 @@ if mf < 0.1
   let t_force_us = (tf - 220.01e-6)*1e6
 end
 print fired04 fired05 t_settle04_us t_settle05_us undershoot04_mv undershoot05_mv t_force_us
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

@@ -7,8 +7,8 @@
 * 100 kHz pump clock, 50 %, 5 ns edges (phase 1 = high first)
 vcp cp_src 0 pulse(0 {vlogic} 1u 5n 5n 4.995u 10u)
 xbcp cp_src 0 0 vlb vlb clk_pump sky130_fd_sc_hd__buf_2
-* 1 kHz bridge clock, edges at 0.25 ms + k * 0.5 ms
-vcb cb_src 0 pulse(0 {vlogic} 250u 5n 5n 499.995u 1m)
+* 1 kHz bridge clock, edges at 0.1 ms + k * 0.5 ms (high first)
+vcb cb_src 0 pulse(0 {vlogic} 100u 5n 5n 499.995u 1m)
 xbcb cb_src 0 0 vlb vlb clk_bridge sky130_fd_sc_hd__buf_2
 * enable
 ven en_src 0 pwl(0 0 {ten} 0 {ten+10n} {vlogic})
@@ -20,3 +20,5 @@ xdut vbat 0 vlogic vref clk_pump clk_bridge en outp outn vdc agalume
 * LC cell model
 cl outp outn 10p
 rl outp outn 10Meg
+* solver options of the whole-driver decks
+.include benches/opts.inc

@@ -10,9 +10,11 @@ vref vref_src 0 pwl(0 2.4 100u 2.4 100.1u 0.3)
 .include benches/drive.inc
 .ic v(vdc)=7.2 v(xdut.xch.mid)=3.6
 .save v(vdc)
-.tran 20n 350u 0 100n
+.tran 20n 350u 0 1u
 .control
 run
 wrdata vdc.txt v(vdc)
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

@@ -9,12 +9,14 @@ vlb vlb 0 {vlogic}
 vref vref_src 0 2.4
 .include benches/drive.inc
 .save v(vdc) i(vlog)
-.tran 20n 1.55m 0 100n
+.tran 20n 1.55m 0 1u
 .control
 run
 wrdata vdc.txt v(vdc)
 meas tran ilog_pre avg i(vlog) from=100u to=200u
 let ilog_pre_ua = -ilog_pre*1e6
 echo "ilog_pre_ua = $&ilog_pre_ua"
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

@@ -11,12 +11,14 @@ vlb vlb 0 pwl(0 0 200u 0 300u {vlogic})
 vref vref_src 0 2.4
 .include benches/drive.inc
 .save v(vdc) i(vbat)
-.tran 20n 1.55m 0 100n
+.tran 20n 1.55m 0 1u
 .control
 run
 wrdata vdc.txt v(vdc)
 meas tran ibat_safe avg i(vbat) from=120u to=200u
 let ibat_safe_ua = -ibat_safe*1e6
 echo "ibat_safe_ua = $&ibat_safe_ua"
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

@@ -9,9 +9,11 @@ vlb vlb 0 {vlogic}
 vref vref_src 0 pwl(0 0 50u 0 50.1u 0.9)
 .include benches/drive.inc
 .save v(vdc)
-.tran 20n 700u 0 100n
+.tran 20n 700u 0 1u
 .control
 run
 wrdata vdc.txt v(vdc)
+* end here: in batch mode ngspice would otherwise simulate the circuit a second time
+quit
 .endc
 .end

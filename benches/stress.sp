@@ -8,5 +8,5 @@ vlog vlogic 0 {vlogic}
 vlb vlb 0 {vlogic}
 vref vref_src 0 pwl(0 0 150u 0 150.1u 2.4 1.05m 2.4 1.0501m 0.3)
 .include benches/drive.inc
-.tran 20n 1.25m 0 100n
+.tran 20n 1.25m 0 1u
 .end

@@ -19,28 +19,38 @@
 * Circuit, in short:
 * - Flying caps: six 20 pF cap_mim_m3_1 units (100 x 100 um). A = A1 (top at1) + A2,A3 (top at23),
 *   bottoms joined at ab; B = B1 (bt1) + B2,B3 (bt23), bottoms at bb.
+* - No node is left to float in any state. The unit that a mode does not use is held across the
+*   cell supply through its phase-1 switches during phase 2 (A in 1x: its top to vbat and bottom
+*   to vss while t_bbot is on; B in 2x likewise while t_avdc is on). In the safe state (c_bot on,
+*   c_top off: reset, or logic rail not proven) the tops are also tied to vbat, so every unit
+*   sits across the cell supply as after a phase 1 instead of floating. The switch map seen at
+*   the ports is unchanged: none of these extra closures meets a group-2 switch of the same unit.
 * - Bottom switches (c_bot, t_bbot: NMOS; t_abot: PMOS from vbat) and the precharge PMOS are
 *   ground-referenced and driven straight from the input buffers.
 * - Top switches are PMOS. Each top has a floating driver domain [lo, hi]: hi = max(vbat, top) from a
 *   max-selector (also the n-well of the switches on that top), lo = hi - vbat held by a 3 pF MIM
-*   bootstrap from hi. The bootstrap is refreshed in phase 1, ~0.25 us after c_top rose (top then
-*   sits at vbat, so hi = vbat), by an NMOS from lo to vss; it never hangs across a flying cap, so a
-*   reversed or nearly empty flying cap (start-up, bottom of a mode) does not starve the drivers.
+*   bootstrap from hi. The bootstrap is refreshed by an NMOS from lo to vss while the top is tied
+*   to vbat (refresh window: ~0.25 us after the top's vbat switch closes, until it opens), so it
+*   never hangs across a flying cap and a reversed or nearly empty flying cap (start-up, bottom
+*   of a mode) does not starve the drivers. The refresh NMOS works from vss, not from vbat
+*   through a diode_pd2nw_11v0: a diode would leave lo one forward drop above vss.
 *   Domain A (hi = mca, lo = la) drives c_top(A1), t_abb, t_avdc, par(A); domain B (mcb, lb)
 *   drives c_top(B1), t_bvdc, par(B). A switch is on with its gate at lo (|Vgs| = vbat) and off
 *   with its gate at hi.
-* - Commands reach a domain as set/reset pulses: a MIM/res_high_po differentiator on each input
-*   edge drives a small g5v0d10v5 NMOS that pulls one node of a weak latch in the domain toward
-*   vss (the drain rating covers every domain level, up to 3*vbat). While the domains sit at
-*   ground (the refresh window of phase 1, and the safe state c_bot=1, c_top=0) the latches are
-*   also forced statically, so they start defined and recover from any upset.
+* - Commands enter a domain through static level shifters (pc_ls): two ground-referenced NMOS,
+*   driven by a line and its complement, pull the two nodes of a weak latch in the domain
+*   through PMOS cascodes whose gates sit at lo, so no node of the domain is pulled below lo.
+*   The state follows the input level at all times; no edge pulse and no forcing are needed,
+*   and no static current flows once the latch has flipped.
 * - Switches to vdc (t_avdc, t_bvdc) and par(A) have a second terminal that can stand above their
-*   domain (vdc up to 7.5 V while the top is at vbat): each has its own max-selector n-well, a
-*   pull-up from that well gated by the domain's hi (holds the gate at vdc and keeps the switch
-*   off while vdc > top), a hold to hi gated by the other terminal and opened while the switch
-*   is on, and a pulsed pull-up
-*   to hi for a fast turn-off; the on-level comes through an NMOS in the domain's p-well, which
-*   withstands the gate at vdc.
+*   domain (vdc up to 7.5 V while the top is at vbat; at23 above at1 in 2x): each has its own
+*   max-selector n-well, a pull-up from w = max(hi, other terminal) gated by hi (holds the gate
+*   at the other terminal while it stands above hi), a hold to hi gated by the other terminal,
+*   opened while the switch is on, and a pull-up to hi through a PMOS whose gate is pulled down
+*   only inside a short window decoded from static levels (for t_avdc/t_bvdc: from the fall of
+*   the transfer line until the top's vbat switch is commanded on again, where the top still
+*   sits at vdc; for par: 0.1 us after A1's top has been at vbat for the refresh delay). The
+*   on-level comes through an NMOS in the domain's p-well, which withstands the gate at vdc.
 * - t_bvdc has a series NMOS pair (bodies at vss) that conducts in 1x (t_bvdc and not par), where
 *   vdc (0.9..2.5 V) is too low for the PMOS alone; the vbat-gated NMOS next to vdc keeps the
 *   stack within its gate rating when vdc is high.
@@ -50,6 +60,19 @@
 *   one; ack1/ack2 fall only ~40 ns after their lines fall (slow series-PMOS NOR), so a controller
 *   that waits for the other group's ack low keeps the switches apart by the ack delay plus its
 *   own latency.
+* - Wells: each domain's p-well (lo) sits in a deep n-well (hi); both junctions (p-well to deep
+*   n-well, deep n-well to substrate) and the n-well to substrate junctions of the selector wells
+*   are modelled with estimated areas by the kit's diode_pw2nd_11v0 (a p-well to n-type
+*   junction rated 11 V). The kit's parasitic models for these junctions (diode_pw2dn,
+*   diode_ps2dn) are not used: on a node held by capacitance alone (a bootstrap rail, a selector
+*   well between its two terminals) they drive ngspice to sub-ns steps (a 3 pF MIM and one
+*   reverse-biased diode on a 3 V pulse: 2.1 million time points in 20 us, 3 thousand with
+*   diode_pw2nd_11v0).
+* - Every diode_pd2nw_11v0 and diode_pw2nd_11v0 is given rs_int=0, as the kit's own ESD diodes
+*   pass it: the default series resistance (600 or 981 x 1e-12 Ohm, a fraction of a pOhm after
+*   area scaling) only adds an internal node, and with it the precharge diode collapsed
+*   ngspice's step to 1e-18 s as soon as its PMOS switched (whole driver at 41 us, and the
+*   PMOS and diode alone; docs/failures.md).
 *
 * Sizes: on-resistance from the own sweep of this block (W = 10 um, L = 0.5 um, Vds = 50 mV;
 * the docs/tables gm/ID tables did not exist when these were chosen): NMOS 230 Ohm at Vgs 3.0 V,
@@ -67,7 +90,7 @@ XN y a vn vn sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lnm} ad={0.29*wn} as={0.29*w
 XP y a vp vp sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lpm} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends pc_inv
 
-* 5 V NAND2 and NOR2 on the cell supply (small logic of the ground domain)
+* 5 V NAND2/NAND3 and NOR2/NOR3 on the cell supply (small logic of the ground domain)
 .subckt pc_nand2 a b y vp vn
 XPa y a vp vp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb y b vp vp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,12 +98,36 @@ XNa y a n1 vn sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XNb n1 b vn vn sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pc_nand2
 
+.subckt pc_nand3 a b c y vp vn
+XPa y a vp vp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPb y b vp vp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPc y c vp vp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNa y a n1 vn sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNb n1 b n2 vn sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNc n2 c vn vn sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends pc_nand3
+
 .subckt pc_nor2 a b y vp vn
 XPa n1 a vp vp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPb y b n1 vp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNa y a vn vn sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNb y b vn vn sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends pc_nor2
+
+.subckt pc_nor3 a b c y vp vn
+XPa n1 a vp vp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPb n2 b n1 vp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPc y c n2 vp sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNa y a vn vn sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNb y b vn vn sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNc y c vn vn sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends pc_nor3
+
+* SR latch of two NOR2 (ground domain): s sets qs high, r resets it; qn = not qs while s, r low
+.subckt pc_sr s r qs qn vp vn
+XG1 s qs qn vp vn pc_nor2
+XG2 r qn qs vp vn pc_nor2
+.ends pc_sr
 
 * Latch of a floating domain [lo, hi]: q high = switch on. Set pulls qb, reset pulls q toward
 * vss through an outside NMOS (~20-40 uA); the PMOS (0.42/4, a few uA) lose that fight, the
@@ -92,14 +139,28 @@ XP2 qb q hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42
 XN2 qb q lo lo sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends pc_latch
 
-* Edge-to-pulse: a rising edge on x gives p a pulse of ~0.9 x's swing decaying with
-* tau = 150 kOhm x 105 fF ~ 16 ns (above an NMOS threshold for ~15 ns; 8-25 ns over corners).
-* A falling edge drives p to about -vbat for the same time: an NMOS gate there sees at most
-* -3.3 V. The MIM bottom plate (~2 fF) is left out.
-.subckt pc_pulse x p vss
-XC x p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XR p vss vss sky130_fd_pr__res_high_po w=0.35 l=165
-.ends pc_pulse
+* Edge windows of a line (ground domain, static logic): d follows a ~25 ns late (tt; ~15-40 ns
+* over corners) on both edges: an inverter with 0.42/8 devices both ways (~2-4 uA) moves
+* 50 fF; then ws = a and not d (the first ~25 ns after a rises), wr = not a and d (after it
+* falls). Full-swing logic levels: their width does not depend on the line's edge rate.
+.subckt pc_win a ab ws wr vp vn
+XI1 a d1 vp vn pc_inv wn=0.42 wp=0.42 lnm=8 lpm=8
+XC d1 vn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XI2 d1 d vp vn pc_inv wn=1 wp=2
+XI3 d db vp vn pc_inv wn=1 wp=2
+XGs ab d ws vp vn pc_nor2
+XGr a db wr vp vn pc_nor2
+.ends pc_win
+
+* Delay of a rising edge (ground domain): y rises ~80 ns (tt) after a rises, falls ~2 ns
+* after a falls; yb = not y. A 0.42/8 PMOS (~2-4 uA) charges 0.16 pF, a 2 um NMOS empties it.
+.subckt pc_dly a y yb vp vn
+XI1 a d1 vp vn pc_inv wn=1 wp=1
+XI2 d1 d2 vp vn pc_inv wn=2 wp=0.42 lpm=8
+XC d2 vn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XI3 d2 yb vp vn pc_inv wn=1 wp=2
+XI4 yb y vp vn pc_inv wn=1 wp=2
+.ends pc_dly
 
 * ------------------------------------------------------------------ the block
 .subckt pump_core c_top c_bot c_pre t_abot t_avdc t_abb t_bbot t_bvdc par ack1 ack2 vdc vbat vss
@@ -124,17 +185,61 @@ XIbv2 tbv_b tbv_i vbat vss pc_inv wn=1 wp=2
 XIpa1 par par_b vbat vss pc_inv wn=0.42 wp=0.84
 XIpa2 par_b par_i vbat vss pc_inv wn=1 wp=2
 
+* ---- decoded commands (static logic of the ground domain)
+* safe state: c_bot on, c_top off
+XGsf cbot_i ctop_b fsafe_n vbat vss pc_nand2
+* tops to vbat: topA = c_top or safe or t_bbot (A idle in 1x); topB = c_top or safe or t_avdc
+* (B idle in 2x)
+XGta ctop_b fsafe_n tbbot_b topa vbat vss pc_nand3
+XIta topa topa_n vbat vss pc_inv wn=1 wp=2
+XGtb ctop_b fsafe_n tav_b topb vbat vss pc_nand3
+XItb topb topb_n vbat vss pc_inv wn=1 wp=2
+* bottoms to vss: A = c_bot or t_bbot; B = c_bot or t_bbot or t_avdc (inverted for the drivers)
+XGba cbot_i tbbot_i bota_n vbat vss pc_nor2
+XGbb cbot_i tbbot_i tav_i botb_n vbat vss pc_nor3
+* refresh windows: the top's vbat command on for ~80 ns (the bottom switch, commanded with it,
+* has taken the bottom to vss: the top is then at or below vbat), until it is released. The domain then sits at ground
+* (hi = vbat, lo = vss), so the latches of that domain are forced statically, without current.
+XDra topa rfra rfra_b vbat vss pc_dly
+XDrb topb rfrb rfrb_b vbat vss pc_dly
+* A domain is lifted by t_abot (2x, 3x); from the fall of its top's vbat command until t_abot
+* it still sits at ground: tla/tlb remember "t_abot since the last top command"
+XSla tabot_i topa tla tla_n vbat vss pc_sr
+XSlb tabot_i topb tlb tlb_n vbat vss pc_sr
+XGrca topa tla rst_cta vbat vss pc_nor2
+XGrcb topb tlb rst_ctb vbat vss pc_nor2
+* ^ c_top(A1)/(B1) reset: top command off and the domain not lifted since (static, at ground)
+* set/reset windows (~25 ns) of the transfer lines, for the edges where a domain may be lifted
+XWab tab_i tab_b set_ab rw_ab vbat vss pc_win
+XWav tav_i tav_b set_av rw_av vbat vss pc_win
+XWbv tbv_i tbv_b set_bv rw_bv vbat vss pc_win
+* par: set and reset while the domain sits at ground (static), and a ~0.1 us window for the
+* gate pull-up of par(A), once after par went off (or the safe state came), with A1's top at vbat
+XGspa par_b rfra_b set_pa vbat vss pc_nor2
+XGpy par_i rfra_b rst_pa vbat vss pc_nor2
+XIpy rst_pa rst_pa_b vbat vss pc_inv wn=1 wp=2
+XGpq par_b fsafe_n paqs vbat vss pc_nand2
+XSpq paqs pad2 paq paq_n vbat vss pc_sr
+* ^ paq: par has been on (or the safe state came) since the last par(A) window
+XGpw rst_pa_b paq_n pwy vbat vss pc_nor2
+XIpw pwy pwy_b vbat vss pc_inv wn=1 wp=2
+XIpd1 pwy pad1 vbat vss pc_inv wn=0.42 lnm=8 wp=2
+* ^ 0.42/8 NMOS (~2-4 uA) empties 0.2 pF in ~0.1 us; 2 um PMOS refills it in a few ns
+XCpd pad1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XIpd2 pad1 pad2 vbat vss pc_inv wn=1 wp=2
+XGwpa pwy_b pad2 win_pa vbat vss pc_nor2
+XGspb par_b rfrb_b set_pb vbat vss pc_nor2
+XGrpb par_i rfrb_b rst_pb vbat vss pc_nor2
+
 * ---- ground-referenced switches
-* c_bot: gate rises through a weak PMOS (0.42/2, slow on) and falls through a 2 um NMOS (fast off)
-XIcbg cbot_b g_cb vbat vss pc_inv wn=2 wp=0.42 lpm=2
-XMcba ab g_cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* bottoms to vss: gate rises through a weak PMOS (0.42/2, slow on), falls through a 2 um NMOS
+XIcga bota_n g_cba vbat vss pc_inv wn=2 wp=0.42 lpm=2
+XMcba ab g_cba vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ^ A bottoms (60 pF) to vss: ~0.5 kOhm at 2.7 V gate (3.2 kOhm.um hot); drain up to vbat
-XMcbb bb g_cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ^ B bottoms (60 pF) to vss; drain up to 2*vbat = 6.6 V
-* t_bbot: same drive style as c_bot
-XIbbg tbbot_b g_bb vbat vss pc_inv wn=2 wp=0.42 lpm=2
-XMbbot bb g_bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ^ B bottom to vss in 1x transfer: ~0.5 kOhm, in series with t_bvdc
+XIcgb botb_n g_cbb vbat vss pc_inv wn=2 wp=0.42 lpm=2
+XMcbb bb g_cbb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ^ B bottoms (60 pF) to vss in phase 1, in the 1x transfer (in series with t_bvdc) and in 2x;
+*   ~0.5 kOhm; drain up to 2*vbat = 6.6 V
 * t_abot: gate falls through a weak NMOS (0.42/2, slow on), rises through a 4 um PMOS (fast off)
 XIabg tabot_i g_ab vbat vss pc_inv wn=0.42 lnm=2 wp=4
 XMabot ab g_ab vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -143,7 +248,7 @@ XMabot ab g_ab vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 p
 XIcpg cpre_i g_pre vbat vss pc_inv wn=0.42 lnm=2 wp=2
 XMpre xpre g_pre vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * ^ W/L 0.6/1: ~200 uA saturated at Vgs = -3.0 V (tt), own sweep; node xpre <= vbat
-XDpre xpre vdc sky130_fd_pr__diode_pd2nw_11v0 area=100 perim=40
+XDpre xpre vdc sky130_fd_pr__diode_pd2nw_11v0 area=100 perim=40 rs_int=0
 * ^ 10 x 10 um: ~0.9 V at 200 uA (tt, own sweep); cathode (n-well) on vdc, reverse <= 7.5 V
 XNpre xpre cpre_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ holds xpre at vss while c_pre is off (no floating node between the PMOS and the diode)
@@ -156,37 +261,6 @@ XNbva bt1 g_bvn nbvm vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 
 XNbvc nbvm vbat vdc vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ^ gate at vbat: nbvm stays <= vbat - vth, so with vdc or bt1 at 7-10 V no gate sees over 5 V
 
-* ---- refresh window rfr: c_top delayed ~0.25 us on its rising edge, ~2 ns on its falling edge
-XIrf1 ctop_i rf1 vbat vss pc_inv wn=1 wp=1
-XIrf2 rf1 rf2 vbat vss pc_inv wn=2 wp=0.42 lpm=8
-* ^ 0.42/8 PMOS (~2-4 uA) charges 0.5 pF: ~0.25 us; 2 um NMOS discharges it in ~2 ns
-XCrf rf2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XIrf3 rf2 rf3 vbat vss pc_inv wn=1 wp=2
-XIrf4 rf3 rfr vbat vss pc_inv wn=1 wp=2
-XIrf5 rfr rfr_b vbat vss pc_inv wn=1 wp=2
-
-* ---- forcing signals (static, only while the domains sit at ground)
-* fsafe = c_bot and not c_top (safe state); frst = rfr or fsafe: every group-2 latch off
-XGf1 cbot_i ctop_b fsafe_n vbat vss pc_nand2
-XGf2 fsafe_n fsafe vbat vss pc_inv wn=1 wp=2
-XGf3 rfr_b fsafe_n frst vbat vss pc_nand2
-* fpset = rfr and par; fprst = (rfr and not par) or fsafe
-XGf4 rfr_b par_b fpset vbat vss pc_nor2
-XGf5 rfr par_b fp1_n vbat vss pc_nand2
-XGf6 fp1_n fsafe_n fprst vbat vss pc_nand2
-
-* ---- edge pulses
-XUctr ctop_i p_ctr vss pc_pulse
-XUctf ctop_b p_ctf vss pc_pulse
-XUavr tav_i p_avr vss pc_pulse
-XUavf tav_b p_avf vss pc_pulse
-XUabr tab_i p_abr vss pc_pulse
-XUabf tab_b p_abf vss pc_pulse
-XUbvr tbv_i p_bvr vss pc_pulse
-XUbvf tbv_b p_bvf vss pc_pulse
-XUpar par_i p_par vss pc_pulse
-XUpaf par_b p_paf vss pc_pulse
-
 * ================================================================== domain A (A1 top)
 * hi: mca = max(vbat, at1); the two selectors see |at1 - vbat| <= vbat at their gates
 XPsa1 mca at1 vbat mca sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -198,35 +272,32 @@ XPsa3 mca g_cta vbat mca sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 * lo: la = mca - vbat on a 3 pF bootstrap (3 switch gates of ~30 fF each move it < 0.1 V)
 XCla mca la sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCma mca at1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* ^ 1 pF from mca to at1: while at1 sits at vbat (phase 1, A idle in 1x) both selectors are off
-*   (|Vgs| ~ 0) and mca would sag under the drivers' switching charge, pulling la below vss;
-*   tied to the 20 pF top, mca sags < 0.1 V. Sees at most vbat - at1 (< 5 V), ~0 V in operation.
-XNra la rfr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ^ refresh: la to vss while rfr (at1 = vbat then); drain up to vbat when at1 = 2 vbat
-* domain wells: p-well (la) in deep n-well (mca), ~20 x 15 um p-well, ~30 x 25 um deep n-well.
-* Deep n-well to substrate below. The p-well to deep n-well junction is not modelled: the kit's
-* diode_pw2dn there (and diode_pd2nw_11v0 tried in its place) drove ngspice to ~30 ps steps in
-* every phase with a floating domain. It cannot forward-bias (la = mca - bootstrap, bootstrap
-* >= 0), and its ~0.1 pF lies across the 3 pF bootstrap.
-XDdna vss mca sky130_fd_pr__model__parasitic__diode_ps2dn area=750 perim=110
+* ^ 1 pF from mca to at1: steadies mca while at1 passes vbat (both selectors near |Vgs| = 0);
+*   sees at most vbat - at1 (< 5 V), ~0 V in operation.
+XNra la rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ refresh: la to vss while rfra (at1 = vbat then); drain up to vbat when at1 = 2 vbat
+* domain wells: p-well (la) ~20 x 15 um in a deep n-well (mca) ~30 x 25 um over the substrate
+XDpwa la mca sky130_fd_pr__diode_pw2nd_11v0 area=300 perim=70 rs_int=0
+XDdna vss mca sky130_fd_pr__diode_pw2nd_11v0 area=750 perim=110 rs_int=0
 Cwmca mca vss 40f
 * ^ wire load: mca runs to 4 switch wells and the domain (~400 um of metal2 at ~0.1 fF/um)
 
-* -- c_top, A1: latch, driver (4 um PMOS to mca: fast off; 0.42/1 NMOS to la: slower on), switch
+* -- c_top, A1: level shifter, driver (4 um PMOS to mca: fast off; 0.42/1 NMOS to la: slower
+*    on), switch
 XLcta q_cta qb_cta mca la pc_latch
-XNcta1 qb_cta p_ctr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNcta2 qb_cta rfr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNcta3 q_cta p_ctf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNcta4 q_cta fsafe vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNcta1 qb_cta rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNcta2 q_cta rst_cta vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ set by the refresh window, reset before t_abot lifts the domain: both at ground (lo = vss)
 XDcta q_cta g_cta mca la pc_inv wn=0.42 lnm=1 wp=4
 XMcta at1 g_cta vbat mca sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ A1 top to vbat: ~1 kOhm; charges 60 pF (with par) in phase 1 with c_bot: tau ~ 0.1 us
 
 * -- t_abb: A1 top to B bottom (bb <= mca always, so the domain's hi is its off-level and well)
 XLab q_ab qb_ab mca la pc_latch
-XNab1 qb_ab p_abr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNab2 q_ab p_abf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNab3 q_ab frst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNab1 qb_ab set_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNab2 q_ab rw_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNab3 q_ab rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ set/reset in the 25 ns windows of t_abb, also reset statically in the refresh window
 XDab q_ab g_abb mca la pc_inv wn=0.42 lnm=1 wp=4
 XMabb at1 g_abb bb mca sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ in the 3x series path: ~0.5 kOhm
@@ -238,28 +309,33 @@ XPwav1 w_av vdc mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0
 XPwav2 w_av mca vdc w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_av = max(mca, vdc): n-well of the gate-drive PMOS below, which touch both mca and the gate
 *   (the switch itself keeps m_av, which can sit below mca in 1x/2x and would forward-bias them)
+XDnav vss m_av sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
+XDnwav vss w_av sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
+* ^ n-well to substrate of the two selector wells (~15 x 10 um, ~10 x 6 um)
 XLav q_av qb_av mca la pc_latch
-XNav1 qb_av p_avr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNav2 q_av p_avf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNav3 q_av frst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNav4 pdg_av p_avf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ^ turn-off pulse also opens the fast pull-up XPavd
+XNav1 qb_av set_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNav2 q_av rw_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNav3 q_av rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNavd g_av q_av la la sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ on: gate to la (slow, ~30 uA); drain takes the gate at vdc (<= 7.5 V over la)
-XPavd g_av pdg_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ^ off: fast pull-up to mca while pdg_av is pulsed low; its gate rests at w_av (off even when
-*   the switch gate stands at vdc above mca)
-XRavd w_av pdg_av vss sky130_fd_pr__res_high_po w=0.35 l=220
-* ^ ~200 kOhm: returns pdg_av to w_av after the pulse (~20 uA for ~15 ns per turn-off)
-XDavd la pdg_av sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4
-* ^ clamps pdg_av >= la - 0.7 V during the pulse: XPavd sees |Vgs| <= vbat + 0.7 V
-XPavu g_av mca w_av w_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ^ holds the gate at vdc (= w_av) while vdc > mca + vth: off-level above the domain
-XPavh1 hav q_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPavh2 g_av vdc hav w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPavh1 hav q_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPavh2 g_av vdc hav w_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ static hold at mca while the switch is off and mca > vdc + vth: XPavh1 (gate q_av) opens the
 *   path whenever the switch is on, so it never fights XNavd; with the gate at vdc above mca,
 *   XPavh2 is off (Vgs = 0) and XPavh1 keeps hav at mca (|Vgs| = vbat)
+XPavu g_av mca w_av w_av sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ holds the gate at vdc (= w_av) while vdc > mca + vth: off-level above the domain; 4 um so
+*   that it takes the gate back within a few ns when the top falls at the start of phase 1
+XNav4 pdg_av rw_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ turn-off window: pulls pdg_av down (~20 uA) while the transfer line is off and the top
+*   is not yet back at vbat; drain up to w_av (<= 2 vbat)
+XPavd g_av pdg_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ^ off: pull-up to mca while pdg_av is low (the window: at1 ~ vdc, the holds above are both
+*   near Vgs = 0 there); its gate rests at w_av (off even when the switch gate stands at vdc)
+XRavd w_av pdg_av vss sky130_fd_pr__res_high_po w=0.35 l=220
+* ^ ~200 kOhm: returns pdg_av to w_av after the window (~15 uA inside it, ~2 ns after it)
+XDavd la pdg_av sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4 rs_int=0
+* ^ clamps pdg_av >= la - 0.7 V inside the window: XPavd sees |Vgs| <= vbat + 0.7 V
 XMav at1 g_av vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ 2x transfer, in series with t_abot: ~1 kOhm at |Vgs| = vbat, ~1.5 kOhm at the bottom of 2x
 
@@ -269,19 +345,24 @@ XPpa2 m_pa at1 at23 m_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XPwpa1 w_pa at23 mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPwpa2 w_pa mca at23 w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_pa = max(mca, at23): n-well of the gate-drive PMOS
+XDnpa vss m_pa sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
+XDnwpa vss w_pa sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
+* ^ n-well to substrate (estimated as for t_avdc)
 XLpa q_pa qb_pa mca la pc_latch
-XNpa1 qb_pa p_par vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNpa2 qb_pa fpset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNpa3 q_pa p_paf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNpa4 q_pa fprst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNpa5 pdg_pa p_paf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNpa1 qb_pa set_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNpa3 q_pa rst_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNpad g_pa q_pa la la sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPpah1 hpa q_pa mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPpah2 g_pa at23 hpa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ on-drive and static hold as for t_avdc (the other terminal is at23)
+XPpau g_pa mca w_pa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ holds the gate at at23 while at23 > mca + vth (2x phase 2, A2+A3 idle and lifted by ab)
+XNpa5 pdg_pa win_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPpad g_pa pdg_pa mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRpad w_pa pdg_pa vss sky130_fd_pr__res_high_po w=0.35 l=220
-XDpad la pdg_pa sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4
-XPpau g_pa mca w_pa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPpah1 hpa q_pa mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPpah2 g_pa at23 hpa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDpad la pdg_pa sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4 rs_int=0
+* ^ turn-off after par falls: with at1 = at23 = vbat both holds sit at Vgs = 0, so the gate is
+*   taken to mca inside the 0.1 us window (la = 0, mca = vbat there: |Vgs| <= vbat + 0.7 V)
 XMpa at1 g_pa at23 m_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ carries the 40 pF of A2+A3: ~0.5 kOhm keeps at23 - at1 small in the 3x transfer
 
@@ -294,35 +375,38 @@ XPsb3 mcb g_ctb vbat mcb sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 * ^ ties mcb to vbat while c_top(B1) is on (as XPsa3)
 XPk1 kb lb vbat kb sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPk2 kb vbat lb kb sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDnkb vss kb sky130_fd_pr__diode_pw2nd_11v0 area=40 perim=26 rs_int=0
+* ^ n-well of the kb selector (~8 x 5 um) to substrate
 XClb mcb lb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCmb mcb bt1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ^ 1 pF from mcb to bt1, as XCma (in 1x it sees vbat - vdc < 2.5 V during phase 2)
-XNrb lb rfr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNrb lb rfrb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ refresh of lb; drain up to 2 vbat = 6.6 V
-* p-well (lb) to deep n-well (mcb) junction not modelled, as in domain A
-XDdnb vss mcb sky130_fd_pr__model__parasitic__diode_ps2dn area=750 perim=110
+XNrb2 lb tbbot_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ holds lb at vss through the 1x transfer too: bt1 = bb + V(B1) <= vbat then, so mcb = vbat
+XDpwb lb mcb sky130_fd_pr__diode_pw2nd_11v0 area=300 perim=70 rs_int=0
+XDdnb vss mcb sky130_fd_pr__diode_pw2nd_11v0 area=750 perim=110 rs_int=0
+* ^ p-well (lb) in deep n-well (mcb) over the substrate, sized as domain A
 Cwmcb mcb vss 40f
 * ^ wire load: mcb to 3 switch wells and the domain (~400 um of metal2 at ~0.1 fF/um)
 
 * -- c_top, B1
 XLctb q_ctb qb_ctb mcb lb pc_latch
-XNctb1 qb_ctb p_ctr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNctb2 qb_ctb rfr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNctb3 q_ctb p_ctf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNctb4 q_ctb fsafe vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNctb1 qb_ctb rfrb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNctb2 q_ctb rst_ctb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDctb q_ctb g_ctb mcb lb pc_inv wn=0.42 lnm=1 wp=4
 XMctb bt1 g_ctb vbat mcb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ B1 top to vbat: ~1 kOhm
 
-* -- par, B side: B2+B3 top (bt23) to B1 top; bt23 <= mcb when off, so mcb is the off-level;
-*    own well m_pb because bt23 leads bt1 by I*R during the 3x transfer
+* -- par, B side: B2+B3 top (bt23) to B1 top; bt23 <= mcb when off (B2+B3 idle sit across
+*    vbat), so mcb is the off-level; own well m_pb because bt23 leads bt1 by I*R in the 3x
+*    transfer
 XPpb1 m_pb bt23 bt1 m_pb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPpb2 m_pb bt1 bt23 m_pb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDnpb vss m_pb sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XLpb q_pb qb_pb mcb lb pc_latch
-XNpb1 qb_pb p_par vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNpb2 qb_pb fpset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNpb3 q_pb p_paf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNpb4 q_pb fprst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNpb1 qb_pb set_pb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNpb3 q_pb rst_pb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDpb q_pb g_pb mcb lb pc_inv wn=0.42 lnm=1 wp=4
 XMpb bt1 g_pb bt23 m_pb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ carries the 40 pF of B2+B3: ~0.5 kOhm
@@ -333,18 +417,21 @@ XPbv2 m_bv bt1 vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XPwbv1 w_bv vdc mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPwbv2 w_bv mcb vdc w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_bv = max(mcb, vdc): n-well of the gate-drive PMOS
+XDnbv vss m_bv sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
+XDnwbv vss w_bv sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
 XLbv q_bv qb_bv mcb lb pc_latch
-XNbv1 qb_bv p_bvr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNbv2 q_bv p_bvf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNbv3 q_bv frst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNbv4 pdg_bv p_bvf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNbv1 qb_bv set_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNbv2 q_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNbv3 q_bv rfrb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNbvd g_bv q_bv lb lb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPbvh1 hbv q_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbvh2 g_bv vdc hbv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbvu g_bv mcb w_bv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNbv4 pdg_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPbvd g_bv pdg_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRbvd w_bv pdg_bv vss sky130_fd_pr__res_high_po w=0.35 l=220
-XDbvd lb pdg_bv sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4
-XPbvu g_bv mcb w_bv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbvh1 hbv q_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPbvh2 g_bv vdc hbv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDbvd lb pdg_bv sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4 rs_int=0
+* ^ drive as for t_avdc (on to lb, holds, pull-up from w_bv, turn-off window)
 XMbv bt1 g_bv vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ 3x output switch (~0.5 kOhm) and, with the NMOS pair, the 1x output switch
 
@@ -357,6 +444,9 @@ XPk1c k1b cpre_i nk1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 p
 XNk1a nk1 cbot_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNk1b nk1 ctop_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNk1c nk1 cpre_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCk1 nk1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* ^ ~0.13 pF: with the three 1/4 series PMOS nk1 rises in ~40 ns (tt), so ack1 falls
+*   well after the group-1 switches are off (their turn-off takes < 10 ns)
 XIk1 nk1 ack1 vbat vss pc_inv wn=1 wp=2
 XPk2a vbat tabot_i k2a vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPk2b k2a tav_i k2b vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -368,6 +458,8 @@ XNk2b nk2 tav_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XNk2c nk2 tab_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNk2d nk2 tbbot_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNk2e nk2 tbv_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCk2 nk2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* ^ ~0.13 pF with the five 1/2 series PMOS: ack2 falls ~40 ns late (tt)
 XIk2 nk2 ack2 vbat vss pc_inv wn=1 wp=2
 
 * ================================================================== flying capacitors

@@ -20,6 +20,11 @@
 // taken at the falling edge, before group 2 can rise (it waits for ack1 to fall), so no
 // transfer line can glitch on a mode change.
 //
+// Start: the mode register holds a synchronised comparator value only from the third rising
+// edge after reset; until then no transfer is made (a 1x transfer in a 2x or 3x condition
+// would connect a flying capacitor charged to the cell supply across a higher VDC and
+// discharge VDC into it).
+//
 // Precharge: for 7 pump periods after the start or after a step from 1x into 2x/3x, c_pre
 // joins group 1 while reg is low; it stops at once (not at a clock) when reg rises.
 //
@@ -70,6 +75,13 @@ module ctrl_ch (
         end
     wire prewin = (cnt != 3'd0) & (mode != M1);
 
+    // start: transfers wait until the mode register has taken a synchronised value
+    reg [1:0] rdy;
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)             rdy <= 2'd0;
+        else if (rdy != 2'd3)   rdy <= rdy + 2'd1;
+    wire ready = (rdy == 2'd3);
+
     // decision: d1 at the end of a transfer, d2 half a period later
     reg d1, d2;
     reg [1:0] mode_t;
@@ -80,9 +92,10 @@ module ctrl_ch (
         if (!rst_n) begin d2 <= 1'b1; mode_t <= M1; end
         else        begin d2 <= d1;   mode_t <= mode; end
 
-    // phase requests: want1 = clk | skip, written hazard-free (d1 == d2 through phase 2)
-    wire want1 = clk | d1 | d2;
-    wire want2 = ~clk & ~d1 & ~d2 & rst_n;
+    // phase requests: want1 = clk | skip, written hazard-free (d1 == d2 through phase 2; ready
+    // changes only at a rising edge, while clk is high)
+    wire want1 = clk | d1 | d2 | ~ready;
+    wire want2 = ~clk & ~d1 & ~d2 & rst_n & ready;
 
     // handshake; in reset the bottoms go to VSS (group 1) only once every transfer line is
     // seen off (ack2 low), so a reset in the middle of a transfer keeps break-before-make

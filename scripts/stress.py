@@ -208,6 +208,28 @@ def absolute_includes(body, root):
     return re.sub(r"^(\.include\s+)(\S+)", fix, body, flags=re.M | re.I)
 
 
+def kit_cells_needed(text, netlist_text):
+    """Kit standard cells that the bench instantiates but the cells netlist does not define."""
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text, re.I))
+    have = set(m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I))
+    return sorted(c for c in used if c.lower() not in have)
+
+
+def kit_cell_text(names):
+    """Definitions of the named cells, read from the kit's standard-cell SPICE file."""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    lib = open(path).read()
+    out = []
+    for n in names:
+        m = re.search(r"^\.subckt\s+" + re.escape(n) + r"\s.*?^\.ends.*?$", lib,
+                      re.M | re.S | re.I)
+        if not m:
+            raise ValueError(f"stress: kit cell {n} not found in {path}")
+        out.append(m.group(0))
+    return "\n".join(out) + "\n"
+
+
 def run(deck_path, folder, text):
     with open(deck_path, "w") as f:
         f.write(text)
@@ -215,10 +237,25 @@ def run(deck_path, folder, text):
     out = r.stdout + r.stderr
     with open(deck_path + ".log", "w") as f:
         f.write(out)
-    bad = [l for l in out.splitlines() if "rror" in l and "no such vector" not in l.lower()]
+    bad = [l for l in out.splitlines()
+           if "rror" in l or "timestep too small" in l.lower() or "aborted" in l.lower()]
     if r.returncode != 0 or bad or "no such vector" in out.lower():
         raise RuntimeError(f"stress: ngspice failed on {deck_path}: {bad[:3]}")
     return out
+
+
+def tran_stop(text):
+    """Stop time of the deck's .tran line, in seconds."""
+    m = re.search(r"^\.tran\s+\S+\s+(\S+)", text, re.M | re.I)
+    if not m:
+        raise ValueError("stress: the deck has no .tran line")
+    v = m.group(1).lower()
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    num = re.match(r"^([0-9.eE+-]+)([a-z]*)$", v)
+    if not num:
+        raise ValueError(f"stress: unreadable .tran stop time {v}")
+    unit = num.group(2)
+    return float(num.group(1)) * (scale[unit[0]] if unit and unit[0] in scale else 1.0)
 
 
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -242,6 +279,15 @@ def main(argv):
     body = absolute_includes(body, root)
     title, rest = body.split("\n", 1)
     head = f"{title}\n.include {env['HEADER']}\n.include {env['NETLIST']}\n"
+    # the bench's own kit buffers (clocks and en) come from the kit's cell library
+    bench_text = rest + "".join(open(i).read() for i in re.findall(
+        r"^\.include\s+(\S+)", rest, flags=re.M | re.I) if os.path.isfile(i))
+    missing = kit_cells_needed(bench_text, open(env["NETLIST"]).read())
+    if missing:
+        kit = os.path.join(folder, "stress_kit_cells.spice")
+        with open(kit, "w") as f:
+            f.write(kit_cell_text(missing))
+        head += f".include {kit}\n"
     opts = os.environ.get("STRESS_OPTIONS", ".options reltol=1e-4 method=gear")
     deck = head + opts + "\n" + rest
 
@@ -267,13 +313,18 @@ def main(argv):
     for _, ns, *_ in hv + lv + mim + kd + wd:
         nodes.update(n for n in ns if n != "0")
     save = "\n".join(f".save v({n})" for n in sorted(nodes))
-    ctl = ["run"]
+    ctl = ["run", "let tend = time[length(time)-1]", "echo T tend $&tend"]
     for i, (_, _, e) in enumerate(labels):
         ctl.append(f"let s{i} = vecmax({e})")
         ctl.append(f"echo R s{i} $&s{i}")
     out = run(os.path.join(folder, "stress_run.sp"), folder,
               deck + "\n" + save + "\n.control\n" + "\n".join(ctl) +
               "\nquit\n.endc\n.end\n")
+    stop = tran_stop(rest)
+    tend = [float(l.split()[2]) for l in out.splitlines() if l.startswith("T tend ")]
+    if not tend or tend[0] < stop * (1 - 1e-6):
+        raise RuntimeError(f"stress: the transient ended at {tend[0] if tend else 'none'} s, "
+                           f"before its stop time {stop} s")
     vals = parse_results(out, len(labels))
     fig, rows = worst(vals, labels)
     rows.sort(key=lambda r: (r[0], -r[1] if r[0] != "diode_margin_v" else r[1]))

@@ -62,6 +62,7 @@ module ctrl_tb;
     reg run_ref = 1'b0;
     reg [1:0] rs = 2'd0;            // reset release counter (two rising edges)
     reg xfer_ref = 1'b0;            // transfer expected in this period's phase 2
+    integer nrun = 0;               // rising edges since reset release (mode valid from the 3rd)
     reg [1:0] sm12 = 2'd0, sm23 = 2'd0;   // synchroniser model
     reg [1:0] mode_ref = 2'd0;      // 0: 1x, 1: 2x, 2: 3x
     integer prewin_ref = 0;         // precharge periods left
@@ -77,7 +78,7 @@ module ctrl_tb;
         reg [1:0] mode_new;
         reg_at_rise = reg_hi;
         if (!(en && vok)) begin
-            rs = 0; run_ref = 0; xfer_ref = 0; sm12 = 0; sm23 = 0; mode_ref = 0;
+            rs = 0; run_ref = 0; xfer_ref = 0; sm12 = 0; sm23 = 0; mode_ref = 0; nrun = 0;
             prewin_ref = 0; bsync = 0;
         end else begin
             // reset release after two rising edges with en and vok high
@@ -88,7 +89,8 @@ module ctrl_tb;
                 else if (prewin_ref > 0) prewin_ref = prewin_ref - 1;
                 mode_ref = mode_new;
                 sm12 = {sm12[0], m12}; sm23 = {sm23[0], m23};
-                xfer_ref = ~reg_at_rise;
+                if (nrun < 3) nrun = nrun + 1;
+                xfer_ref = ~reg_at_rise && (nrun == 3);
                 bsync = {bsync[0], clk_bridge};
             end else begin
                 xfer_ref = 0;

@@ -111,3 +111,24 @@ def test_expressions_known_answers(tmp_path):
     fig, _ = stress.worst(vals, labels)
     assert fig["diode_margin_v"] == pytest.approx(2.0, abs=1e-3)    # 11 - 9 V reverse
     assert fig["mim_v"] == pytest.approx(9.0, abs=1e-3)
+
+
+def test_kit_cells_needed_and_missing_cell(tmp_path, monkeypatch):
+    bench = "xb a 0 0 v v y sky130_fd_sc_hd__buf_2\nxi a 0 0 v v z sky130_fd_sc_hd__inv_1\n"
+    netlist = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+    assert stress.kit_cells_needed(bench, netlist) == ["sky130_fd_sc_hd__buf_2"]
+    lib = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/spice"
+    lib.mkdir(parents=True)
+    (lib / "sky130_fd_sc_hd.spice").write_text(
+        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 a b c d e\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert "X0 a b c d e" in stress.kit_cell_text(["sky130_fd_sc_hd__buf_2"])
+    with pytest.raises(ValueError, match="not found"):
+        stress.kit_cell_text(["sky130_fd_sc_hd__nonesuch_1"])
+
+
+def test_tran_stop_reads_units():
+    assert stress.tran_stop(".tran 20n 1.25m 0 100n\n") == pytest.approx(1.25e-3)
+    assert stress.tran_stop("* x\n.TRAN 1n 5u\n") == pytest.approx(5e-6)
+    with pytest.raises(ValueError):
+        stress.tran_stop("* no analysis\n")

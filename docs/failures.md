@@ -75,3 +75,61 @@ unless said otherwise). Newest last.
     to substrate leakage when the deep n-well was tied to the bootstrap node. Fix: deep n-well on
     vdc, the latch PMOS in a plain n-well on the bootstrap node, bootstrap MIM raised to 2 pF
     (droop now 520 mV).
+
+## pump_core
+17. **Floating driver domains crawled** (whole driver, tt, 25 us speed deck: 134 s). Cause: the
+    first cut passed commands into the bootstrapped domains as MIM/resistor edge pulses; between
+    edges the domain latches and the refresh node rested on capacitance alone, and the kit's
+    p-well / deep n-well diode models on those nodes forced sub-ns steps. Fix: latches set and
+    reset by full-swing windows decoded from static levels of the ground domain, static forcing
+    while a domain sits at ground, and the well junctions modelled by diode_pw2nd_11v0.
+18. **Static cascoded level shifters into a domain could not flip its latch** (blk_pump, tt).
+    Cause: a PMOS cascode with its gate on the domain's low rail stops a pull-down one threshold
+    above that rail, where the latch NMOS still conducts (as in entry 13). Fix: as entry 17.
+19. **Precharge path stalled the simulator** (whole driver, tt, VREF 1.5 V: time step 1e-18 s at
+    41.0 us, as soon as c_pre rose; the same with the precharge PMOS and diode alone, whether the
+    diode was forward or reverse biased). Cause: the diode_pd2nw_11v0 default series resistance
+    (600e-12 times the area scaling) only adds an internal node with a conductance near 1e12 S.
+    Fix: every diode_pd2nw_11v0 and diode_pw2nd_11v0 instance passes rs_int=0, as the kit's own
+    ESD diode cells do.
+
+## controller
+20. **1x transfers right after reset discharged VDC** (whole driver, tt, VREF 1.5 V: VDC from
+    4.39 to 4.05 V in two periods, B1's top left at 4.04 V, above the cell supply, after which
+    the next phase 1 stalled the simulator). Cause: the mode register resets to 1x and holds a
+    synchronised comparator value only from the third rising edge; a 1x transfer with VDC above
+    the cell supply connects a unit charged to VBAT across the higher VDC. Fix: no transfer until
+    the third rising edge after reset (`ready` in rtl/ctrl_ch.sv; the reference model of
+    tests/ctrl_tb.sv follows it).
+21. **Group 1 and group 2 overlapped in a reset during a transfer** (tests/ctrl_tb.sv, first
+    run). Cause: reset raised the bottoms' group-1 line without waiting for ack2. Fix: in reset
+    group 1 also waits for ack2 low.
+22. **Singular matrix with the gate netlist** (whole driver, first run). Cause: `run` was an
+    assign of the reset input in the synthesised netlist, so two ports of the generated leaf were
+    one net. Fix: `insbuf` after `opt_clean` in scripts/synth_ctrl.tcl gives every output its own
+    driver.
+
+## benches and run time
+23. **Every bench with a control block ran twice** (whole driver profile deck, tt: two
+    transient analyses in one log, 58 s and again 48 s). Cause: in batch mode ngspice runs the
+    circuit once more after the control block. Fix: each control block ends with `quit`.
+24. **Whole-driver runs too slow for CI** (reg_1v5 at tt did not finish in 20 minutes; 40 us of
+    the whole driver took 167 s of transient at reltol 1e-4 and trtol 7: 4955 time points,
+    1514 rejected). Cause: step control held to the block benches' tight tolerance across
+    ~1900 devices. Fix: the whole-driver decks use reltol 1e-3 and trtol 20 (benches/drive.inc):
+    the same 40 us in 31 s (767 points) with VDC at 39 us within 0.3 mV of the tight run at a
+    maximum step of 100 ns. reltol 1e-3 alone or trtol 20 alone were slower than both (stopped
+    after 8 minutes).
+25. **stress read a cut-short run as a result** (stress, tt, 5 us trial: "Timestep too small"
+    during the VBAT ramp, yet figures were printed from the partial record). Fix: scripts/stress.py
+    fails on an aborted analysis or a record that ends before the deck's stop time.
+26. **The bridge sequence never left polarity C in the whole driver** (whole driver, tt, reltol
+    1e-3: hsn turned off and on again every period, the low sides never changed; the same with
+    ctrl_clk alone on kit buffers, while the gate netlist in Icarus stepped C -> C_OFF -> Z ->
+    A_PRE -> A). Cause: at ngspice's default chgtol (1e-14 C) and at reltol above 1e-4 the
+    time-step control ignores the ~1 fC internal nodes of the kit's flops; the direction flop
+    flipped about 1 ns before its clock edge and its neighbours sampled the new state. Runs of
+    ctrl_clk alone: wrong at reltol 1e-3 (any trtol, chgtol down to 1e-19, abstol 1e-15),
+    2e-4 and 3e-4; right at reltol 1e-4 with chgtol 1e-17 (trtol 7 or 20) and at reltol 1e-6.
+    A next-state register on the other clock edge did not help (tried, taken out again). Fix:
+    every deck runs at reltol 1e-4 and chgtol 1e-17 ([spice] options and benches/drive.inc).
