@@ -35,8 +35,13 @@ build/ctrl/%.spice: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py sc
 	$(PYTHON) scripts/ctrl_leaf.py build/ctrl/$*.cdl build/ctrl/sc_$* $@
 
 # ---------------------------------------------------------------- main job
+# CI caps every whole-driver run at 5 minutes; the main job runs reg_1v5 to its end (an hour or
+# more on one thread), from a copy of the configuration with that cap raised to 180 minutes.
 sim: ctrl
-	$(SIGNOFF) sim signoff/agalume.toml reg_1v5 --corner tt --out build/signoff/sim
+	@mkdir -p build
+	awk '/^name = "reg_1v5"/{f=1} f && /^minutes = /{print "minutes = 180"; f=0; next} {print}' \
+	  signoff/agalume.toml > build/sim.toml
+	$(SIGNOFF) sim build/sim.toml reg_1v5 --corner tt --out build/signoff/sim
 	$(PYTHON) scripts/plot_sim.py build/signoff/sim/spec/reg_1v5/tt/reg.raw build/sim_reg_1v5.png
 
 # ---------------------------------------------------------------- gm/ID and delay tables

@@ -28,8 +28,9 @@ Now: the precharge switch is current-limited, conducts only while the controller
 window is open (seven pump periods after a start or a step out of 1x) and while the regulation
 comparator reports VDC below target; it stops at once, not at a clock edge, when the comparator
 trips (rtl/ctrl_ch.sv, c_pre). A bench steps VREF from 0 to 0.9 V at a 3.3 V cell
-(benches/step0v9.sp) and prints the overshoot above 2.7 V (step0v9.peak_mv, project row: at most
-the regulation band, 111 mV).
+(benches/step0v9.sp) and prints the overshoot above 2.7 V (step0v9.peak_mv, project row
+step0v9_peak: at most the regulation band, 111 mV; pending while the whole-driver run does not
+finish inside CI).
 
 S3. The bridge rows pass with DC or the wrong frequency on the LC cell
 ------------------------------------------------------------------------
@@ -39,7 +40,8 @@ polarity, or one toggling at 500 Hz; DC damages a liquid crystal.
 Now: the regulation benches also print the mean of OUTP-OUTN over the bridge period against
 VDC (dc_pct) and the mean of each half period with its sign (pos_pct while clk_bridge is high,
 neg_pct while it is low). Project rows at every corner, for VREF 1.5 and 2.4 V: |dc_pct| at most
-2 %, pos_pct at least 90 %, neg_pct at most -90 %.
+2 %, pos_pct at least 95 %, neg_pct at most -95 % (polarity_*). These benches are whole-driver
+runs that do not finish inside CI yet, so the rows stand on the pending list.
 
 S4. The safe state was released before the level shifters could work
 ----------------------------------------------------------------------
@@ -47,11 +49,13 @@ With the cell up first and the logic rail rising slowly, a 1.1 V vlogic_ok trip 
 the VBAT-side gating while the level shifters still could not flip, so latch states chosen at
 random would reach the switches.
 
-Now: vlogic_ok trips at 1.28 to 1.35 V (rising) with about 0.2 V of hysteresis, and the level
-shifter resolves from 0.82 to 1.10 V of logic rail (fast to slow), a margin of 245 mV or more at
-the three corners (benches/blk_vok_ramp.sp: cell first, logic rail ramped over 200 us; rows
-vok_margin_mv). The whole driver with the logic rail 200 us late (benches/startup_late.sp)
-prints the cell current before the rail comes (ibat_safe_ua).
+Now: vlogic_ok trips at about 1.32 V rising and 1.10 V falling (blk_vok_ramp, tt, schematic),
+and the slowest level shifter resolves from 0.99 V of logic rail, a margin of 331 mV at tt
+(benches/blk_vok_ramp.sp: cell first, logic rail ramped over 200 us; project row vok_margin,
+at least 0 mV at every corner; the corners' figures are in the sign-off report). The whole
+driver with the logic rail 200 us late (benches/startup_late.sp) prints the cell current before
+the rail comes (ibat_safe_ua, row startup_late_safe; pending while the run does not finish
+inside CI).
 
 S5. The controller was sealed inside one channel
 -------------------------------------------------

@@ -64,7 +64,11 @@ def main(argv):
         if not os.path.isfile(path):
             print(f"ctrl_leaf: missing extracted cell {path}", file=sys.stderr)
             return 1
-        text, ports = extracted(path, c)
+        try:
+            text, ports = extracted(path, c)
+        except ValueError as e:
+            print(e, file=sys.stderr)
+            return 1
         if c not in masters or [p.upper() for p in masters[c]] != [p.upper() for p in ports]:
             print(f"ctrl_leaf: {c}: extracted ports {ports} differ from the CDL master "
                   f"{masters.get(c)}", file=sys.stderr)

@@ -39,12 +39,36 @@ Ports, signal conventions and the switch map: `docs/blocks.md`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run in CI (`make check`, this revision; `signoff run
+signoff/agalume.toml` ends `SIGNOFF OPEN` when every failure is on the pending list), and of
+runs made outside CI with the whole-driver time cap raised (`signoff sim ... --corner tt`).
+Every analog figure is from the **schematic** netlists (no block is drawn; the controller's
+kit cells are extracted from the kit's layout views); none is from the model, which is not
+built yet.
+
+| row | limit | figure | where | netlist, run |
+|---|---|---|---|---|
+| function_tt: RMS of OUTP-OUTN, VREF 1.5 V | 4.12 to 4.89 V | not measured in CI | tt | whole driver; stopped at CI's 5-minute cap (pending) |
+| rampdown: VREF 2.4 -> 0.3 V, settled | <= 100 us | 38.2 us (undershoot 34.8 mV) | tt | schematic, outside CI (36 min) |
+| other whole-driver rows (regulation, ripple, rampup, bridge, ratings, power, startup, polarity, step0v9, startup_late/early) | see signoff/pending | not measured in CI | all | stopped at CI's 5-minute cap (pending) |
+| vok_margin: vlogic_ok trip above ls_up resolve | >= 0 mV | 244.7 mV | slow | schematic, CI |
+| sinker_idle: sinker at a held VREF | <= 100 nA | 2.19 nA | fast | schematic, CI |
+| cmp_offset: offset at 0.3 V, 8 mismatch samples | +-10 mV | -6.64 to +2.30 mV | tt | schematic, CI |
+| pump_nonoverlap: shortest gap between groups | >= 10 ns | 37.8 ns | slow | schematic, CI |
+| pump_start: 3x from VDC = 0 | rise >= 0 mV | no result (simulator stops at 11 us) | all | schematic, CI (pending) |
+| ctrl_spice_bridge: bridge sequence as transistors | 0 errors | 0 | tt, slow, fast | controller leaf with extracted kit cells, CI |
+| ctrl_spice_start / rate: transfers as transistors | <= 70 us / 10 +-0.1 us | 46 to 56 us / 10 us | tt, slow, fast | controller leaf with extracted kit cells, CI |
+| ctrl_bench, ctrl_reset, ctrl_reset_state | 0 | 0 | logic | RTL and gate netlist in Icarus, CI |
+| flow: route violations, slack slow / fast, derate | 0, >= 0, >= 0, >= 5 % | 0, 0.57 ns, 0.20 ns, 5 % | flow | OpenROAD flow and OpenSTA, CI |
+| model_regulation, model_rampup | | not built | | pending |
+
+The whole list of rows, limits and figures of a run is `build/signoff/agalume/spec/table.md`.
 
 ## Commands
 
 The main job, the whole driver at typical with VREF 1.5 V (prints its figures and writes
-`build/sim_reg_1v5.png`, VDC and OUTP-OUTN):
+`build/sim_reg_1v5.png`, VDC and OUTP-OUTN; an hour or more on one thread, see the run times
+below):
 
     make sim
 
@@ -66,7 +90,23 @@ that everything that failed is on the list in `signoff/pending`, which CI prints
 
 ## Bench run times
 
-BENCH_TIMES
+Run on this machine, one ngspice thread a run. The whole-driver benches run at the solver
+options that the controller's kit flops need (benches/opts.inc, checked by blk_ctrl): 60 us of
+the whole driver took about 3 minutes at tt (profile run), the 350 us rampdown 36 minutes
+with other runs beside it, so a 1.15 ms regulation run takes an hour or more. CI stops each
+whole-driver run at 5 minutes; the whole of `make check` took 28 minutes.
+
+| bench | what | time per corner (CI, 8 runs at once) |
+|---|---|---|
+| reg_0v3, reg_1v5, reg_2v4 | whole driver, 1.15 ms | stopped at 5 min (an hour or more to finish) |
+| rampup, startup, startup_late, startup_early, stress | whole driver, 1.25 to 1.55 ms | stopped at 5 min |
+| rampdown, step0v9 | whole driver, 0.35 / 0.7 ms | stopped at 5 min (rampdown: 36 min to finish) |
+| blk_pump | pump_core in 1x, 2x, 3x | about 6 min |
+| blk_vok_ramp | vlogic_ok and ls_up, logic rail ramped | about 1.5 min |
+| blk_ctrl, blk_ctrl_ch | controller as transistors | under 1 min |
+| blk_cmp (8 mismatch samples), blk_sink, blk_pump_start | blocks | 10 to 60 s each |
+| flow | OpenROAD flow of the controller, OpenSTA at slow and fast | about 3 min |
+| ctrl, ctrl_reset | Icarus | seconds |
 
 ## Documents
 

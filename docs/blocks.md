@@ -86,5 +86,9 @@ on through phase 2: nothing toggles.
 | C | off | on | on | off | -VDC |
 | reset | off | on | off | on | 0 |
 
-On each synchronised clk_bridge edge the high side turns off at one clk_pump rising edge, the
-other leg's low side... see rtl/ctrl_clk.sv for the exact sequence (one change per pump edge).
+On each change of the synchronised clk_bridge level, one switch changes at each rising clk_pump
+edge (rtl/ctrl_clk.sv): A -> A_OFF (hsp off) -> Z (lsp on: both low sides on) -> C_PRE (lsn off)
+-> C (hsn on), and C -> C_OFF -> Z -> A_PRE -> A in the same way. A high side and the low side
+of its own leg are never commanded on within one pump period of each other, and the zero phase
+lasts two pump periods per polarity change. clk_bridge high selects A, low selects C; the
+reset state is Z.

@@ -114,22 +114,42 @@ unless said otherwise). Newest last.
     transient analyses in one log, 58 s and again 48 s). Cause: in batch mode ngspice runs the
     circuit once more after the control block. Fix: each control block ends with `quit`.
 24. **Whole-driver runs too slow for CI** (reg_1v5 at tt did not finish in 20 minutes; 40 us of
-    the whole driver took 167 s of transient at reltol 1e-4 and trtol 7: 4955 time points,
-    1514 rejected). Cause: step control held to the block benches' tight tolerance across
-    ~1900 devices. Fix: the whole-driver decks use reltol 1e-3 and trtol 20 (benches/drive.inc):
-    the same 40 us in 31 s (767 points) with VDC at 39 us within 0.3 mV of the tight run at a
-    maximum step of 100 ns. reltol 1e-3 alone or trtol 20 alone were slower than both (stopped
-    after 8 minutes).
+    the whole driver took 167 s of transient at reltol 1e-4 and trtol 7: 4955 time points, 1514
+    rejected, most of them in bursts of 200 to 600 picosecond steps right after each clock edge
+    inside the kit's flops). reltol 1e-3 with trtol 20 ran the same 40 us in 31 s, but there the
+    controller's flops switch wrongly (entry 26). Fix so far: trtol 20, a maximum step of 1 us,
+    the controller's cells extracted from their layout (entry 27); 60 us still take about
+    3 minutes (y6 profile run at tt), so a 1.15 ms regulation run takes about an hour. Open:
+    CI stops whole-driver runs at 5 minutes and their rows stay pending.
 25. **stress read a cut-short run as a result** (stress, tt, 5 us trial: "Timestep too small"
     during the VBAT ramp, yet figures were printed from the partial record). Fix: scripts/stress.py
     fails on an aborted analysis or a record that ends before the deck's stop time.
 26. **The bridge sequence never left polarity C in the whole driver** (whole driver, tt, reltol
     1e-3: hsn turned off and on again every period, the low sides never changed; the same with
     ctrl_clk alone on kit buffers, while the gate netlist in Icarus stepped C -> C_OFF -> Z ->
-    A_PRE -> A). Cause: at ngspice's default chgtol (1e-14 C) and at reltol above 1e-4 the
-    time-step control ignores the ~1 fC internal nodes of the kit's flops; the direction flop
-    flipped about 1 ns before its clock edge and its neighbours sampled the new state. Runs of
-    ctrl_clk alone: wrong at reltol 1e-3 (any trtol, chgtol down to 1e-19, abstol 1e-15),
-    2e-4 and 3e-4; right at reltol 1e-4 with chgtol 1e-17 (trtol 7 or 20) and at reltol 1e-6.
-    A next-state register on the other clock edge did not help (tried, taken out again). Fix:
-    every deck runs at reltol 1e-4 and chgtol 1e-17 ([spice] options and benches/drive.inc).
+    A_PRE -> A). Cause: at loose solver options the time-step control and the Newton tolerance
+    let the ~1 fC internal nodes of the kit's flops go wrong; the direction flop flipped about
+    1 ns before its clock edge and its neighbours sampled the new state. Runs of ctrl_clk alone
+    (benches/blk_ctrl.sp and its first form): wrong at reltol 1e-3 (any trtol, chgtol down to
+    1e-19, abstol 1e-15, trapezoidal or gear), 3e-4 and 2e-4, at the default chgtol 1e-14, and
+    at trtol 50 or 100; right at reltol 1e-4 with chgtol 1e-15 to 1e-17 and trtol 20 or 30, and
+    at reltol 1e-6. A next-state register on the other clock edge did not help (tried, taken
+    out again). Fix: every deck runs at reltol 1e-4 and chgtol 1e-16 ([spice] options and
+    benches/opts.inc), and blk_ctrl / blk_ctrl_ch check the controller's transistors at exactly
+    the whole-driver options at every corner.
+27. **The kit's SPICE views of the logic cells have no junction areas and no node
+    capacitance** (found in the profile of entry 24: flop-internal nodes swinging 3.5 V within
+    10 ns at every clock edge, at time steps of 0.5 ps). Fix: the controller leaf uses the kit
+    cells extracted by Magic from the kit's own layout views (scripts/extract_sc.tcl, device
+    junctions and node capacitances of 0.1 fF and more; scripts/ctrl_leaf.py). Profile runs at
+    tt, reltol 1e-4 (not committed): the first clock edge in reset took 194 time points with the
+    kit's views (chgtol 1e-17) and 96 with the extracted cells (chgtol 1e-16); 60 us of the
+    whole driver 249 s (kit views, maximum step 100 ns) and 183 s (extracted, 1 us). With the extracted cells
+    the first transfer comes one pump period later than in the gate netlist (blk_ctrl_ch,
+    56 us instead of 46 us at tt), inside the 70 us bound of ctrl_spice_start.
+28. **pump_core does not start from empty capacitors in 3x** (blk_pump_start, tt: ngspice stops
+    at 11.06 us, time step 6e-21 s at m_pa, the n-well of the par switch). In the second phase 1
+    both A tops are pulled about 1 V below ground by the reversed flying capacitors, and the
+    well selector follows them below the substrate. Open (pending row pump_start). The
+    whole-driver start-up precharges VDC toward VBAT before 3x transfers; whether it avoids this
+    state is not shown yet (startup does not finish inside CI's cap).
