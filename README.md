@@ -88,6 +88,12 @@ signoff's corner headers; the sizes in `cells/` cite them).
 rows. Its last line is the verdict; only **SIGNOFF PASS** is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list in `signoff/pending`, which CI prints.
 
+Planted faults (patches under `tests/faults/`, applied to a copy by signoff's fault check):
+`logic_decision_edge` (the decision flop samples at the start of the transfer; caught by
+ctrl_bench) and `circuit_fine_sink_on` (the fine sink's switch gate on the cell supply; caught
+by sinker_idle, 10.2 uA against 100 nA at tt). The second circuit fault (one that moves a
+figure of the model) and the layout fault are not built yet.
+
 ## Bench run times
 
 Run on this machine, one ngspice thread a run. The whole-driver benches run at the solver
