@@ -49,6 +49,8 @@ built yet.
 | row | limit | figure | where | netlist, run |
 |---|---|---|---|---|
 | function_tt: RMS of OUTP-OUTN, VREF 1.5 V | 4.12 to 4.89 V | not measured in CI | tt | whole driver; stopped at CI's 5-minute cap (pending) |
+| regulation_0v3: mean VDC - 0.9 V | +-57 mV | +24.2 mV | tt | schematic, outside CI (reg_0v3, 61 min) |
+| reg_0v3 further figures (no locked row at 0.3 V) | | ripple 108 mV, RMS of OUTP-OUTN 0.900 V (-2.66 % of VDC), mean -0.69 % of VDC, halves +99.6 % / -101.2 %, 107 uW | tt | schematic, outside CI (same run) |
 | rampdown: VREF 2.4 -> 0.3 V, settled | <= 100 us | 38.2 us (undershoot 34.8 mV) | tt | schematic, outside CI (36 min) |
 | other whole-driver rows (regulation, ripple, rampup, bridge, ratings, power, startup, polarity, step0v9, startup_late/early) | see signoff/pending | not measured in CI | all | stopped at CI's 5-minute cap (pending) |
 | vok_margin: vlogic_ok trip above ls_up resolve | >= 0 mV | 244.7 mV | slow | schematic, CI |
@@ -98,13 +100,13 @@ figure of the model) and the layout fault are not built yet.
 
 Run on this machine, one ngspice thread a run. The whole-driver benches run at the solver
 options that the controller's kit flops need (benches/opts.inc, checked by blk_ctrl): 60 us of
-the whole driver took about 3 minutes at tt (profile run), the 350 us rampdown 36 minutes
-with other runs beside it, so a 1.15 ms regulation run takes an hour or more. CI stops each
+the whole driver took about 3 minutes at tt (profile run), the 350 us rampdown 36 minutes and
+the 1.15 ms reg_0v3 61 minutes (both with other runs beside them). CI stops each
 whole-driver run at 5 minutes; the whole of `make check` took 28 minutes.
 
 | bench | what | time per corner (CI, 8 runs at once) |
 |---|---|---|
-| reg_0v3, reg_1v5, reg_2v4 | whole driver, 1.15 ms | stopped at 5 min (an hour or more to finish) |
+| reg_0v3, reg_1v5, reg_2v4 | whole driver, 1.15 ms | stopped at 5 min (reg_0v3 took 61 min to finish at tt) |
 | rampup, startup, startup_late, startup_early, stress | whole driver, 1.25 to 1.55 ms | stopped at 5 min |
 | rampdown, step0v9 | whole driver, 0.35 / 0.7 ms | stopped at 5 min (rampdown: 36 min to finish) |
 | blk_pump | pump_core in 1x, 2x, 3x | about 6 min |
