@@ -59,7 +59,7 @@ built yet.
 | pump_nonoverlap: shortest gap between groups | >= 10 ns | 37.8 ns | slow | schematic, CI |
 | pump_start: 3x from VDC = 0 | rise >= 0 mV | no result (simulator stops at 11 us) | all | schematic, CI (pending) |
 | ctrl_spice_bridge: bridge sequence as transistors | 0 errors | 0 | tt, slow, fast | controller leaf with extracted kit cells, CI |
-| ctrl_spice_start / rate: transfers as transistors | <= 70 us / 10 +-0.1 us | 46 to 56 us / 10 us | tt, slow, fast | controller leaf with extracted kit cells, CI |
+| ctrl_spice_start / rate: transfers as transistors | <= 70 us / 10 +-0.1 us | 46 us (fast), 56 us (slow), 66 us (tt) / 10 us | tt, slow, fast | controller leaf with extracted kit cells, CI |
 | ctrl_bench, ctrl_reset, ctrl_reset_state | 0 | 0 | logic | RTL and gate netlist in Icarus, CI |
 | flow: route violations, slack slow / fast, derate | 0, >= 0, >= 0, >= 5 % | 0, 0.57 ns, 0.20 ns, 5 % | flow | OpenROAD flow and OpenSTA, CI |
 | model_regulation, model_rampup | | not built | | pending |

@@ -145,8 +145,10 @@ unless said otherwise). Newest last.
     tt, reltol 1e-4 (not committed): the first clock edge in reset took 194 time points with the
     kit's views (chgtol 1e-17) and 96 with the extracted cells (chgtol 1e-16); 60 us of the
     whole driver 249 s (kit views, maximum step 100 ns) and 183 s (extracted, 1 us). With the extracted cells
-    the first transfer comes one pump period later than in the gate netlist (blk_ctrl_ch,
-    56 us instead of 46 us at tt), inside the 70 us bound of ctrl_spice_start.
+    the first transfer comes up to two pump periods later than in the gate netlist in Icarus
+    (46 us): blk_ctrl_ch in CI gives 46 us at fast, 56 us at slow and 66 us at tt, inside the
+    70 us bound of ctrl_spice_start. The likely cause is the reset release: rst_n rises just
+    after a clock edge that also clocks the flops it resets (not analysed further).
 28. **pump_core does not start from empty capacitors in 3x** (blk_pump_start, tt: ngspice stops
     at 11.06 us, time step 6e-21 s at m_pa, the n-well of the par switch). In the second phase 1
     both A tops are pulled about 1 V below ground by the reversed flying capacitors, and the
