@@ -48,7 +48,12 @@ built yet.
 
 | row | limit | figure | where | netlist, run |
 |---|---|---|---|---|
-| function_tt: RMS of OUTP-OUTN, VREF 1.5 V | 4.12 to 4.89 V | not measured in CI | tt | whole driver; stopped at CI's 5-minute cap (pending) |
+| function_tt: RMS of OUTP-OUTN, VREF 1.5 V | 4.12 to 4.89 V | 4.393 V | tt | schematic, outside CI (reg_1v5, 127 min); in CI stopped at the 5-minute cap (pending) |
+| regulation_1v5: mean VDC - 4.5 V | +-165 mV | +5.3 mV | tt | schematic, outside CI (same run) |
+| bridge_1v5: RMS against mean VDC | +-5 % | -2.49 % | tt | schematic, outside CI (same run) |
+| power: cell and logic rail, VREF 1.5 V | <= 300 uW | 110 uW | tt | schematic, outside CI (same run) |
+| polarity at 1.5 V: mean, clk_bridge-high half, low half | +-2 %, >= 95 %, <= -95 % | -0.04 %, +99.99 %, -100.07 % | tt | schematic, outside CI (same run) |
+| reg_1v5 VDC peak-to-peak (no locked row at 1.5 V) | | 82 mV | tt | schematic, outside CI (same run) |
 | regulation_0v3: mean VDC - 0.9 V | +-57 mV | +24.2 mV | tt | schematic, outside CI (reg_0v3, 61 min) |
 | reg_0v3 further figures (no locked row at 0.3 V) | | ripple 108 mV, RMS of OUTP-OUTN 0.900 V (-2.66 % of VDC), mean -0.69 % of VDC, halves +99.6 % / -101.2 %, 107 uW | tt | schematic, outside CI (same run) |
 | rampdown: VREF 2.4 -> 0.3 V, settled | <= 100 us | 38.2 us (undershoot 34.8 mV) | tt | schematic, outside CI (36 min) |
@@ -65,6 +70,11 @@ built yet.
 | model_regulation, model_rampup | | not built | | pending |
 
 The whole list of rows, limits and figures of a run is `build/signoff/agalume/spec/table.md`.
+
+![reg_1v5 at tt](docs/plots/reg_1v5_tt.png)
+
+`docs/plots/reg_1v5_tt.png`: VDC and OUTP-OUTN of that reg_1v5 run (schematic, tt, VREF 1.5 V),
+drawn by `scripts/plot_sim.py` from the run's reg.raw, as `make sim` does.
 
 ## Commands
 
@@ -101,12 +111,12 @@ figure of the model) and the layout fault are not built yet.
 Run on this machine, one ngspice thread a run. The whole-driver benches run at the solver
 options that the controller's kit flops need (benches/opts.inc, checked by blk_ctrl): 60 us of
 the whole driver took about 3 minutes at tt (profile run), the 350 us rampdown 36 minutes and
-the 1.15 ms reg_0v3 61 minutes (both with other runs beside them). CI stops each
+the 1.15 ms reg_0v3 61 minutes and reg_1v5 127 minutes (all with other runs beside them). CI stops each
 whole-driver run at 5 minutes; the whole of `make check` took 28 minutes.
 
 | bench | what | time per corner (CI, 8 runs at once) |
 |---|---|---|
-| reg_0v3, reg_1v5, reg_2v4 | whole driver, 1.15 ms | stopped at 5 min (reg_0v3 took 61 min to finish at tt) |
+| reg_0v3, reg_1v5, reg_2v4 | whole driver, 1.15 ms | stopped at 5 min (to finish at tt: reg_0v3 61 min, reg_1v5 127 min) |
 | rampup, startup, startup_late, startup_early, stress | whole driver, 1.25 to 1.55 ms | stopped at 5 min |
 | rampdown, step0v9 | whole driver, 0.35 / 0.7 ms | stopped at 5 min (rampdown: 36 min to finish) |
 | blk_pump | pump_core in 1x, 2x, 3x | about 6 min |
