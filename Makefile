@@ -6,14 +6,17 @@ export TMPDIR := /tmp
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CTRL := ctrl_clk ctrl_ch
-CTRL_SPICE := $(CTRL:%=build/ctrl/%.spice)
+CTRL_SPICE := $(CTRL:%=build/ctrl/%_sc.spice) build/ctrl/ctrl_clk_cosim.spice build/ctrl/ctrl_cosim.vvp
+SC_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: all ctrl sim tables test check clean ctrl-bench ctrl-reset flow
 all: ctrl
 
 # ---------------------------------------------------------------- controller
 # Yosys (synthesis to sky130_fd_sc_hd), then OpenROAD's CDL writer adds the cells' power pins.
-# The result is the SPICE leaf that every whole-driver deck simulates as kit transistor cells.
+# Two forms of each leaf: as kit transistor cells (ctrl_clk_sc, ctrl_ch_sc: the controller benches
+# blk_ctrl and blk_ctrl_ch) and co-simulated (ctrl_clk, ctrl_ch: the gate netlist in Icarus through
+# ngspice's d_cosim, with bridges and kit buffers; every whole-driver deck).
 ctrl: $(CTRL_SPICE)
 build/ctrl/%.v: rtl/%.sv scripts/synth_ctrl.tcl
 	@mkdir -p build/ctrl
@@ -23,7 +26,7 @@ build/ctrl/%.v: rtl/%.sv scripts/synth_ctrl.tcl
 # and node capacitances of at least CTHRESH fF, no resistance): the kit's own SPICE views carry
 # neither, and there the flops' internal nodes switch in picoseconds (docs/failures.md, 27).
 CTHRESH := 0.1
-build/ctrl/%.spice: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py scripts/extract_sc.tcl scripts/ctrl_leaf.py
+build/ctrl/%_sc.spice build/ctrl/%.cdl: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py scripts/extract_sc.tcl scripts/ctrl_leaf.py
 	TOP=$* NETLIST=$< OUT=build/ctrl/$*.cdl openroad -no_init -exit scripts/ctrl_cdl.tcl \
 	  > build/ctrl/$*.openroad.log 2>&1 || { tail -20 build/ctrl/$*.openroad.log; exit 1; }
 	$(PYTHON) scripts/ctrl_ports.py build/ctrl/$*.cdl $* cells/agalume.spice cells/agalume_ch.spice
@@ -32,7 +35,15 @@ build/ctrl/%.spice: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py sc
 	  OUT=build/ctrl/sc_$* CTHRESH=$(CTHRESH) magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/extract_sc.tcl \
 	  > build/ctrl/sc_$*.magic.log 2>&1 || { tail -20 build/ctrl/sc_$*.magic.log; exit 1; }
-	$(PYTHON) scripts/ctrl_leaf.py build/ctrl/$*.cdl build/ctrl/sc_$* $@
+	$(PYTHON) scripts/ctrl_leaf.py build/ctrl/$*.cdl build/ctrl/sc_$* build/ctrl/$*_sc.spice $*_sc
+# co-simulated leaves and the compiled wrapper (scripts/ctrl_cosim.py; one Icarus instance for all)
+build/ctrl/ctrl_clk_cosim.spice build/ctrl/ctrl_ch_cosim.spice build/ctrl/ctrl_cosim.v: \
+  scripts/ctrl_cosim.py build/ctrl/ctrl_clk.v build/ctrl/ctrl_ch.v build/ctrl/ctrl_clk.cdl build/ctrl/ctrl_ch.cdl
+	$(PYTHON) scripts/ctrl_cosim.py build/ctrl build/ctrl/ctrl_clk.v build/ctrl/ctrl_clk.cdl \
+	  build/ctrl/ctrl_ch.v build/ctrl/ctrl_ch.cdl
+build/ctrl/ctrl_cosim.vvp: build/ctrl/ctrl_cosim.v build/ctrl/ctrl_clk.v build/ctrl/ctrl_ch.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ $^ $(SC_V)/primitives.v \
+	  $(SC_V)/sky130_fd_sc_hd.v
 
 # ---------------------------------------------------------------- main job
 # CI caps every whole-driver run at 5 minutes; the main job runs reg_1v5 to its end (an hour or
@@ -70,7 +81,6 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- controller benches (Icarus)
-SC_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ctrl-bench:
 	@mkdir -p build/tests
 	@iverilog -g2012 -o build/tests/ctrl_tb tests/ctrl_tb.sv rtl/ctrl_clk.sv rtl/ctrl_ch.sv

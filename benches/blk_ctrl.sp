@@ -1,6 +1,6 @@
 * blk_ctrl: the controller's shared part (ctrl_clk) as transistors: the generated leaf, whose kit
 * cells are extracted from their layout views, simulated at the solver options of the
-* whole-driver decks (benches/opts.inc). Clocks and en come through kit buffers on the logic
+* controller benches (benches/opts_ctrl.inc). Clocks and en come through kit buffers on the logic
 * rail as in benches/drive.inc. clk_bridge rises at 60 us and falls at 150 us; the sequence must
 * step one switch a pump period: C -> C_OFF -> Z -> A_PRE -> A, then A -> A_OFF -> Z -> C_PRE -> C.
 * Prints bridge_seq_errors: the number of the 40 line samples (4 lines at 10 instants, each
@@ -12,14 +12,14 @@ vcb cb_src 0 pulse(0 {vlogic} 60u 5n 5n 90u 1m)
 xbcb cb_src 0 0 vlb vlb clk_bridge sky130_fd_sc_hd__buf_2
 ven en_src 0 pwl(0 0 0.5u 0 0.51u {vlogic})
 xben en_src 0 0 vlb vlb en sky130_fd_sc_hd__buf_2
-xclk 0 vlb clk_pump clk_bridge en hsn hsp lsn_n lsp_n rst_n vlb ctrl_clk
+xclk 0 vlb clk_pump clk_bridge en hsn hsp lsn_n lsp_n rst_n vlb ctrl_clk_sc
 * the level shifters' inputs (~5 fF each) and 100 um of wire
 chsn hsn 0 25f
 chsp hsp 0 25f
 clsn lsn_n 0 25f
 clsp lsp_n 0 25f
-.include benches/opts.inc
-.tran 20n 210u 0 1u
+.include benches/opts_ctrl.inc
+.tran 20n 210u 0 50n
 .control
 run
 * expected (hsp, lsp_n, hsn, lsn_n) at 4 us after the rising edges 51 .. 201 us

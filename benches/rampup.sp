@@ -3,7 +3,7 @@
 * The locked row runs it at a 2.7 V cell at every corner. Prints t_settle_us, peak_mv.
 .include cells/agalume.spice
 .param ten=0.5u
-vbat vbat 0 {vdd}
+vbat vcell 0 {vdd}
 vlog vlogic 0 {vlogic}
 vlb vlb 0 {vlogic}
 vref vref_src 0 pwl(0 0 50u 0 50.1u 2.4)

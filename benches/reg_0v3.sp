@@ -2,7 +2,7 @@
 * Prints vdc_err_mv, ripple_mv, vout_rms_v, rms_err_pct, power_uw, dc_pct, pos_pct, neg_pct.
 .param vref_v=0.3
 .param ten=0.5u
-vbat vbat 0 {vdd}
+vbat vcell 0 {vdd}
 vlog vlogic 0 {vlogic}
 vlb vlb 0 {vlogic}
 .include benches/reg.inc

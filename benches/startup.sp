@@ -3,7 +3,7 @@
 * 3 % of 7.2 V. Shows the bias, the comparators and vlogic_ok starting. Prints t_settle_us.
 .include cells/agalume.spice
 .param ten=0.5u
-vbat vbat 0 pwl(0 0 100u {vdd})
+vbat vcell 0 pwl(0 0 100u {vdd})
 vlog vlogic 0 {vlogic}
 vlb vlb 0 {vlogic}
 vref vref_src 0 2.4

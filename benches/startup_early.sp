@@ -3,7 +3,7 @@
 * from 100 to 200 us, with no cell supply) and t_settle_us (from the cell ramp at 200 us).
 .include cells/agalume.spice
 .param ten=0.5u
-vbat vbat 0 pwl(0 0 200u 0 300u {vdd})
+vbat vcell 0 pwl(0 0 200u 0 300u {vdd})
 vlog vlogic 0 {vlogic}
 vlb vlb 0 {vlogic}
 vref vref_src 0 2.4

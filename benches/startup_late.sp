@@ -5,7 +5,7 @@
 * current from 120 to 200 us, before the logic rail) and t_settle_us (from the cell ramp).
 .include cells/agalume.spice
 .param ten=300u
-vbat vbat 0 pwl(0 0 100u {vdd})
+vbat vcell 0 pwl(0 0 100u {vdd})
 vlog vlogic 0 pwl(0 0 200u 0 300u {vlogic})
 vlb vlb 0 pwl(0 0 200u 0 300u {vlogic})
 vref vref_src 0 2.4

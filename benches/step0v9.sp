@@ -3,7 +3,7 @@
 * t_settle_us (within 3 % + 30 mV of 2.7 V) and peak_mv (largest overshoot above 2.7 V).
 .include cells/agalume.spice
 .param ten=0.5u
-vbat vbat 0 {vdd}
+vbat vcell 0 {vdd}
 vlog vlogic 0 {vlogic}
 vlb vlb 0 {vlogic}
 vref vref_src 0 pwl(0 0 50u 0 50.1u 0.9)

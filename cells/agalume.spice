@@ -24,6 +24,11 @@ xok vlogic ok vbat vss vlogic_ok
 xokd ok vok vlogic vbat vss ls_down
 * channel 1
 xch vbat vss vlogic vref clk_pump rst_n ok hsp lsp_n hsn lsn_n outp outn vdc agalume_ch
+* cell-supply decoupling: the pump draws ~1 mA edges from vbat, which also feeds the ladder,
+* the bias and the comparators; 100 pF (56 units of 30 x 30 um, 0.05 mm2) with the package's
+* ~2 nH and the cell's few ohms keeps the pin's ring near 350 MHz damped (zeta ~0.45).
+* Top plate (c0) on vbat, bottom plate on vss, where its parasitic to substrate does no harm.
+xcdec vbat vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 mult=56
 * wire loads (estimated: 0.2 fF/um of minimum metal2 for the routed length named)
 cw_rst rst_n vss 40f   $ 200 um from the controller to the channel's logic
 cw_ok ok vss 100f      $ 500 um: the gating line runs past every level shifter

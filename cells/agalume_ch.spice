@@ -16,9 +16,9 @@
 * ---------------------------------------------------------------- logic
 * ports in the order of the generated netlist (build/ctrl/ctrl_ch.spice):
 * VGND VPWR ack1 ack2 c_bot_n c_pre c_top clk m12 m23 par reg_hi rst_n run
-* t_abb t_abot t_avdc t_bbot t_bvdc
+* t_abb t_abot t_avdc t_bbot t_bvdc vhi
 xctl vss vlogic ack1_l ack2_l c_bot_n_l c_pre_l c_top_l clk m12_l m23_l par_l reg_l rst_n
-+ run_l t_abb_l t_abot_l t_avdc_l t_bbot_l t_bvdc_l ctrl_ch
++ run_l t_abb_l t_abot_l t_avdc_l t_bbot_l t_bvdc_l vhi_l ctrl_ch
 
 * ---------------------------------------------------------------- level shifters up
 * ls_up: in ok out outb vlogic vbat vss; out = in AND ok (VBAT level)
@@ -42,18 +42,22 @@ xu_run run_l ok run force vlogic vbat vss ls_up
 xd_reg reg reg_l vlogic vbat vss ls_down
 xd_m12 m12 m12_l vlogic vbat vss ls_down
 xd_m23 m23 m23_l vlogic vbat vss ls_down
+xd_vhi vhi vhi_l vlogic vbat vss ls_down
 xd_ack1 ack1 ack1_l vlogic vbat vss ls_down
 xd_ack2 ack2 ack2_l vlogic vbat vss ls_down
 
 * ---------------------------------------------------------------- references and comparators
 xbias vbn vbp vbat vss bias
-xlad vbat t12 t23 vss ladder
+xlad vbat t12 t23 thi vss ladder
 xdiv vdc mid tap vss divider
 * regulation: reg high when vdc/3 > vref (VDC above target: skip the next transfer)
 xc_reg tap vref reg vbn vbp vbat vss cmp
 * mode: m12 high when vref > 0.25 vbat (2x or 3x), m23 when vref > 0.567 vbat (3x)
 xc_m12 vref t12 m12 vbn vbp vbat vss cmp
 xc_m23 vref t23 m23 vbn vbp vbat vss cmp
+* vhi: VDC above 0.7 vbat (midpoint vdc/2 against 0.35 vbat; the midpoint sits on the reservoir's
+* 1.6 nF banks, so this gate loads no compensated node): 2x and 3x transfers wait for it
+xc_hi mid thi vhi vbn vbp vbat vss cmp
 
 * ---------------------------------------------------------------- power path
 xpump c_top c_bot c_pre t_abot t_avdc t_abb t_bbot t_bvdc par ack1 ack2 vdc vbat vss pump_core
@@ -75,6 +79,8 @@ cw_tap tap vss 20f       $ 100 um from the divider to the regulation comparator
 cw_vref vref vss 60f     $ 300 um: pin -> three comparators and the sinker
 cw_t12 t12 vss 20f       $ 100 um
 cw_t23 t23 vss 20f       $ 100 um
+cw_thi thi vss 20f       $ 100 um
+cw_vhi vhi vss 20f       $ 100 um: comparator -> ls_down
 cw_reg reg vss 20f       $ 100 um: comparator -> ls_down (and sinker)
 cw_ack1 ack1 vss 40f     $ 200 um: pump core -> ls_down
 cw_ack2 ack2 vss 40f     $ 200 um

@@ -25,10 +25,18 @@
 // would connect a flying capacitor charged to the cell supply across a higher VDC and
 // discharge VDC into it).
 //
-// Precharge: for 7 pump periods after the start or after a step from 1x into 2x/3x, c_pre
-// joins group 1 while reg is low; it stops at once (not at a clock) when reg rises.
+// No 2x or 3x transfer into a low VDC: a 2x unit ends its transfer at VDC - VBAT and a 3x unit
+// at (VDC - VBAT)/2, so a transfer into VDC far below VBAT leaves the units reversed and pulls
+// their tops below ground in the next phase 1. The mode stays 1x until vhi (VDC above 0.7 VBAT,
+// a comparator on the divider tap; every 2x or 3x target lies above 0.75 VBAT) has passed its
+// synchroniser, and a step from 1x into 3x goes through 2x for 7 periods, which lift VDC to
+// about VBAT first. Until vhi rises (after a start, or below 0.7 VBAT in 1x with 2x or 3x
+// wanted), c_pre joins group 1 while reg_hi is low; it stops at once (not at a clock) when vhi
+// or reg_hi rises.
 //
-// Reset (rst_n low): no transfer, tops open, bottoms to VSS (c_bot_n low) once ack2 is low,
+// Reset (rst_n low): rst_n is released at a falling edge (ctrl_clk); the falling-edge flops
+// here are released by rst_q, a copy of rst_n taken at the next rising edge, so that no flop
+// leaves reset at the edge that clocks it. No transfer, tops open, bottoms to VSS (c_bot_n low) once ack2 is low,
 // par off, run low (sinker forced on). Lines whose safe state is "on" leave as active low
 // (c_bot_n); while the logic rail is not proven the level shifters force that state anyway.
 module ctrl_ch (
@@ -39,6 +47,7 @@ module ctrl_ch (
     input  wire reg_hi,   // regulation comparator: VDC above target
     input  wire m12,      // VREF above the 1x/2x threshold
     input  wire m23,      // VREF above the 2x/3x threshold
+    input  wire vhi,      // VDC above 0.7 VBAT
     input  wire ack1,     // some group-1 line is on (VBAT side)
     input  wire ack2,     // some group-2 line is on (VBAT side)
     output wire c_bot_n,  // A and B bottoms to VSS: off when high
@@ -54,17 +63,21 @@ module ctrl_ch (
 );
     localparam [1:0] M1 = 2'd0, M2 = 2'd1, M3 = 2'd2;
 
-    // mode comparator synchronisers
-    reg s12a, s12b, s23a, s23b;
+    // comparator synchronisers (mode thresholds and vhi)
+    reg s12a, s12b, s23a, s23b, shia, shib;
     always @(posedge clk or negedge rst_n)
-        if (!rst_n) begin s12a <= 1'b0; s12b <= 1'b0; s23a <= 1'b0; s23b <= 1'b0; end
-        else        begin s12a <= m12; s12b <= s12a; s23a <= m23; s23b <= s23a; end
+        if (!rst_n) begin
+            s12a <= 1'b0; s12b <= 1'b0; s23a <= 1'b0; s23b <= 1'b0; shia <= 1'b0; shib <= 1'b0;
+        end else begin
+            s12a <= m12; s12b <= s12a; s23a <= m23; s23b <= s23a; shia <= vhi; shib <= shia;
+        end
 
-    wire [1:0] mode_next = s23b ? M3 : (s12b ? M2 : M1);
-
-    // mode register (rising edge) and precharge window
+    // the mode VREF asks for, and the mode taken: 1x until vhi, 3x only after 7 periods of 2x
     reg [1:0] mode;
     reg [2:0] cnt;
+    wire [1:0] mode_want = s23b ? M3 : (s12b ? M2 : M1);
+    wire [1:0] mode_next = ~shib ? M1 :
+                           ((mode_want == M3) & ((mode == M1) | (cnt != 3'd0))) ? M2 : mode_want;
     wire step_up = (mode == M1) & (mode_next != M1);
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin mode <= M1; cnt <= 3'd0; end
@@ -73,7 +86,13 @@ module ctrl_ch (
             if (step_up)          cnt <= 3'd7;
             else if (cnt != 3'd0) cnt <= cnt - 3'd1;
         end
-    wire prewin = (cnt != 3'd0) & (mode != M1);
+    wire prewin = (mode_want != M1) & ~vhi;
+
+    // release of the falling-edge flops, one rising edge after rst_n
+    reg rst_q;
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) rst_q <= 1'b0;
+        else        rst_q <= 1'b1;
 
     // start: transfers wait until the mode register has taken a synchronised value
     reg [1:0] rdy;
@@ -88,8 +107,8 @@ module ctrl_ch (
     always @(posedge clk or negedge rst_n)
         if (!rst_n) d1 <= 1'b1;
         else        d1 <= reg_hi;
-    always @(negedge clk or negedge rst_n)
-        if (!rst_n) begin d2 <= 1'b1; mode_t <= M1; end
+    always @(negedge clk or negedge rst_q)
+        if (!rst_q) begin d2 <= 1'b1; mode_t <= M1; end
         else        begin d2 <= d1;   mode_t <= mode; end
 
     // phase requests: want1 = clk | skip, written hazard-free (d1 == d2 through phase 2; ready

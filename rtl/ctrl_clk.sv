@@ -4,7 +4,7 @@
 // Clock: clk = clk_pump (100 kHz). clk_bridge (1 kHz) is asynchronous to it and is
 // synchronised by two flops. Reset: the controller runs only while en and vok (the VBAT-side
 // detector of the logic rail, through ls_down) are both high; reset is asserted at once and
-// released through a two-flop synchroniser (rst_n, for every channel).
+// released through a two-flop synchroniser on the falling edge (rst_n, for every channel).
 //
 // Bridge: OUTP-OUTN is +VDC in state A (hsp, lsn on) and -VDC in state C (hsn, lsp on).
 // On a change of the synchronised bridge polarity, one switch changes at each rising pump edge:
@@ -30,9 +30,10 @@ module ctrl_clk (
 );
     wire arst_n = en & vok;
 
-    // reset synchroniser: asserts at once, releases after two pump edges
+    // reset synchroniser: asserts at once, releases after two falling pump edges, so that
+    // rst_n rises half a period away from the rising edge that clocks the flops it releases
     reg r1, r2;
-    always @(posedge clk or negedge arst_n)
+    always @(negedge clk or negedge arst_n)
         if (!arst_n) begin r1 <= 1'b0; r2 <= 1'b0; end
         else         begin r1 <= 1'b1; r2 <= r1;   end
     assign rst_n = r2;

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Assemble the controller's SPICE leaf from OpenROAD's CDL and the kit cells extracted by Magic.
 
-    python3 scripts/ctrl_leaf.py CDL EXTDIR OUT
+    python3 scripts/ctrl_leaf.py CDL EXTDIR OUT [NAME]
 
 CDL is the gate netlist with power pins (scripts/ctrl_cdl.tcl); EXTDIR holds one
 <kit cell>.spice a cell, extracted from the kit's layout views by scripts/extract_sc.tcl
-(device junction areas and node capacitances). Each kit cell becomes a subcircuit
+(device junction areas and node capacitances). NAME, when given, renames the controller's own
+subcircuit (the transistor leaves are ctrl_clk_sc and ctrl_ch_sc, beside the co-simulated leaves
+ctrl_clk and ctrl_ch of the whole-driver decks). Each kit cell becomes a subcircuit
 sc_ext__<cell> (the kit's name after 'sky130_fd_sc_hd__'), and the CDL's instances refer to
 those. The kit's own SPICE views carry no junction areas and no node capacitance; there the
 internal nodes of a flop switch in picoseconds (docs/failures.md, entry 27).
@@ -45,12 +47,20 @@ def extracted(path, cell):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__, file=sys.stderr)
         return 2
-    cdl, extdir, out = argv[1:]
+    cdl, extdir, out = argv[1:4]
     with open(cdl) as f:
         netlist = f.read()
+    if len(argv) == 5:
+        m = re.search(r"^\.SUBCKT\s+(\S+)", netlist, re.M | re.I)
+        if not m:
+            print(f"ctrl_leaf: {cdl}: no .SUBCKT to rename", file=sys.stderr)
+            return 1
+        old = re.escape(m.group(1))
+        netlist = re.sub(r"^(\.(?:SUBCKT|ENDS)\s+)" + old + r"\b", r"\g<1>" + argv[4],
+                         netlist, flags=re.M | re.I)
     cells = sorted(set(re.findall(r"\b(" + PREFIX + r"[a-z0-9_]+)\b", netlist)))
     if not cells:
         print(f"ctrl_leaf: {cdl}: no kit cell instances", file=sys.stderr)

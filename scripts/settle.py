@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Settling time of a waveform into a band: the post script of the ramp and start-up benches.
 
-    python3 scripts/settle.py --target 7.2 --pct 3 [--mv 30] --t0 50e-6 --t-end 1.25e-3
-                              [--file vdc.txt] [--name t_settle_us] [--peak-name peak_mv]
+    python3 scripts/settle.py --target 7.2 --pct 3 [--mv 30] --t0 50e-6
+                              [--file vdc.txt] [--deck run.sp] [--name t_settle_us]
+                              [--peak-name peak_mv]
 
 Reads FILE (default vdc.txt) in SIGNOFF_DIR (or the current folder): two columns, time in s and
 the value in V, as ngspice's `wrdata FILE v(vdc)` writes them. The band is
@@ -10,14 +11,17 @@ target +- (pct % of target + mv mV). The settling time is the time, after t0, at
 waveform last enters the band and stays in it to the end of the record; it is printed as
 "NAME = value" in us. With --peak-name, the largest excursion beyond the target after t0 is
 printed too (signed: above the target when the waveform rose to it, below when it fell).
-Exits non-zero when the record is missing, garbled, ends before t-end (the deck's stop time: a
-run that ngspice cut short is no result) or ends outside the band.
+Exits non-zero when the record is missing, garbled, ends before the stop time of the deck's
+.tran line (DECK in the same folder, default run.sp, signoff's copy of the deck: a run that
+ngspice cut short is no result) or ends outside the band.
 """
 import argparse
 import os
 import sys
 
 import numpy as np
+
+from deck import tran_stop
 
 
 def read_record(path):
@@ -82,15 +86,19 @@ def main(argv=None):
     ap.add_argument("--pct", type=float, required=True)
     ap.add_argument("--mv", type=float, default=0.0)
     ap.add_argument("--t0", type=float, required=True)
-    ap.add_argument("--t-end", type=float, required=True)
+    ap.add_argument("--deck", default="run.sp")
     ap.add_argument("--name", default="t_settle_us")
     ap.add_argument("--peak-name")
     a = ap.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     t, y = read_record(os.path.join(folder, a.file))
-    if t[-1] < a.t_end * (1 - 1e-6):
+    deck = os.path.join(folder, a.deck)
+    if not os.path.isfile(deck):
+        raise ValueError(f"settle: missing deck {deck}")
+    t_end = tran_stop(open(deck).read())
+    if t[-1] < t_end * (1 - 1e-6):
         raise ValueError(f"settle: the record ends at {t[-1]:.6g} s, before the run's stop "
-                         f"time {a.t_end:.6g} s")
+                         f"time {t_end:.6g} s")
     half = a.target * a.pct / 100 + a.mv / 1000
     ts = settle_time(t, y, a.target, half, a.t0)
     print(f"{a.name} = {ts * 1e6:.3f}")

@@ -21,6 +21,11 @@ signoff sets SIGNOFF_HEADER (models of the corner), SIGNOFF_NETLIST (the cells) 
    diode_margin_v  smallest (rating - reverse voltage) of a kit diode, the rating read from
                its model name (diode_pd2nw_11v0: 11.0 V)
    well_fwd_v  largest forward voltage of a parasitic well or deep-n-well junction diode
+   junction_fwd_v  largest forward bias of any junction: a g5v0d10v5 drain or source to its
+               body (NMOS: body above the terminal; PMOS: terminal above the body), a kit
+               diode or a well diode
+   vmin_pump_v lowest voltage of any node of the pump core (devices under PUMP_PATH,
+               xdut.xch.xpump): a flying-capacitor top pulled below ground shows here
 The worst devices are listed in SIGNOFF_DIR/stress_report.txt. Exits non-zero when ngspice
 fails, when a device class that the circuit must contain is missing, or when a value can't be
 read.
@@ -29,6 +34,8 @@ import os
 import re
 import subprocess
 import sys
+
+from deck import tran_stop
 
 LISTING_RE = re.compile(r"^\s*\d+\s*:\s*([mdc])\.(\S+)\s+(.*)$", re.I)
 
@@ -127,10 +134,14 @@ def diff(a, b):
     return f"({v(a)}-{v(b)})"
 
 
-def exprs(hv, lv, mim, kd, wd):
+PUMP_PATH = "xdut.xch.xpump."
+
+
+def exprs(hv, lv, mim, kd, wd, pump_path=PUMP_PATH):
     """(label, class, nutmeg expression) for every judged quantity; each expression's vecmax
     is the worst over time."""
     out = []
+    pump_nodes = set()
     for path, (d, g, s, b), pol in hv:
         vd, vs, vg, vb = v(d), v(s), v(g), v(b)
         lo = f"(({vd}+{vs}-abs({vd}-{vs}))/2)"
@@ -140,6 +151,16 @@ def exprs(hv, lv, mim, kd, wd):
         out.append((path, "gate", f"abs({vg}-{vb})"))
         out.append((path, "drain", f"abs({vd}-{vs})"))
         out.append((path, "drain", f"abs({drn}-{vb})"))
+        # forward bias of the drain and source junctions: the lower terminal of an NMOS, the
+        # higher of a PMOS, is the one nearest to conduction
+        out.append((path, "jfwd", f"({vb}-{lo})" if pol == "n" else f"({hi}-{vb})"))
+        if path.startswith(pump_path):
+            pump_nodes.update(n for n in (d, g, s, b))
+    for path, nodes in mim:
+        if path.startswith(pump_path):
+            pump_nodes.update(nodes)
+    for n in sorted(pump_nodes - {"0"}):
+        out.append((n, "nodemin", f"(-{v(n)})"))
     for path, nodes in lv:
         uniq = sorted(set(nodes))
         for i in range(len(uniq)):
@@ -149,8 +170,10 @@ def exprs(hv, lv, mim, kd, wd):
         out.append((path, "mim", f"abs{diff(a, b)}"))
     for path, (a, c), rating in kd:
         out.append((path, f"diode:{rating}", diff(c, a)))
+        out.append((path, "jfwd", diff(a, c)))
     for path, (a, c) in wd:
         out.append((path, "well", diff(a, c)))
+        out.append((path, "jfwd", diff(a, c)))
     return out
 
 
@@ -160,7 +183,8 @@ def worst(values, labels):
     if len(values) != len(labels):
         raise ValueError("stress: value count differs from expression count")
     fig = {"hv_gate_v": None, "hv_drain_v": None, "lv_v": None, "mim_v": None,
-           "diode_margin_v": None, "well_fwd_v": None}
+           "diode_margin_v": None, "well_fwd_v": None, "junction_fwd_v": None,
+           "vmin_pump_v": None}
     rows = []
     for val, (path, cls, _) in zip(values, labels):
         if cls == "gate":
@@ -175,10 +199,14 @@ def worst(values, labels):
             key, x = "diode_margin_v", float(cls.split(":")[1]) - val
         elif cls == "well":
             key, x = "well_fwd_v", val
+        elif cls == "jfwd":
+            key, x = "junction_fwd_v", val
+        elif cls == "nodemin":
+            key, x = "vmin_pump_v", -val
         else:
             raise ValueError(f"stress: unknown class {cls}")
         rows.append((key, x, path))
-        if key == "diode_margin_v":
+        if key in ("diode_margin_v", "vmin_pump_v"):
             fig[key] = x if fig[key] is None else min(fig[key], x)
         else:
             fig[key] = x if fig[key] is None else max(fig[key], x)
@@ -244,20 +272,6 @@ def run(deck_path, folder, text):
     return out
 
 
-def tran_stop(text):
-    """Stop time of the deck's .tran line, in seconds."""
-    m = re.search(r"^\.tran\s+\S+\s+(\S+)", text, re.M | re.I)
-    if not m:
-        raise ValueError("stress: the deck has no .tran line")
-    v = m.group(1).lower()
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    num = re.match(r"^([0-9.eE+-]+)([a-z]*)$", v)
-    if not num:
-        raise ValueError(f"stress: unreadable .tran stop time {v}")
-    unit = num.group(2)
-    return float(num.group(1)) * (scale[unit[0]] if unit and unit[0] in scale else 1.0)
-
-
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
              "setcs sourcepath = ( $sourcepath '{root}' )\n")
 
@@ -288,8 +302,8 @@ def main(argv):
         with open(kit, "w") as f:
             f.write(kit_cell_text(missing))
         head += f".include {kit}\n"
-    opts = os.environ.get("STRESS_OPTIONS", ".options reltol=1e-4 method=gear")
-    deck = head + opts + "\n" + rest
+    # the solver options come with the deck (benches/drive.inc includes benches/opts.inc)
+    deck = head + rest
 
     # pass 1: expanded listing
     lst = run(os.path.join(folder, "stress_list.sp"), folder,
@@ -327,7 +341,7 @@ def main(argv):
                            f"before its stop time {stop} s")
     vals = parse_results(out, len(labels))
     fig, rows = worst(vals, labels)
-    rows.sort(key=lambda r: (r[0], -r[1] if r[0] != "diode_margin_v" else r[1]))
+    rows.sort(key=lambda r: (r[0], r[1] if r[0] in ("diode_margin_v", "vmin_pump_v") else -r[1]))
     with open(os.path.join(folder, "stress_report.txt"), "w") as f:
         f.write(f"devices: {len(hv)} g5v0d10v5, {len(lv)} 1.8 V, {len(mim)} MIM, "
                 f"{len(kd)} kit diodes, {len(wd)} well diodes\n")

@@ -13,13 +13,13 @@
 //      reached 2x only t_abot and t_avdc of group 2 ever turn on.
 `timescale 1ns/1ps
 module ctrl_r2_tb;
-    reg clk = 1'b1, rst_n = 1'b0, reg_hi = 1'b0, m12 = 1'b1, m23 = 1'b0;
+    reg clk = 1'b1, rst_n = 1'b0, reg_hi = 1'b0, m12 = 1'b1, m23 = 1'b0, vhi = 1'b1;
     wire ack1, ack2;
     wire c_bot_n, c_top, c_pre, t_abot, t_avdc, t_abb, t_bbot, t_bvdc, par, run;
     wire VPWR = 1'b1, VGND = 1'b0;
 
     ctrl_ch dut (.VPWR(VPWR), .VGND(VGND), .clk(clk), .rst_n(rst_n), .reg_hi(reg_hi),
-                 .m12(m12), .m23(m23), .ack1(ack1), .ack2(ack2), .c_bot_n(c_bot_n),
+                 .m12(m12), .m23(m23), .vhi(vhi), .ack1(ack1), .ack2(ack2), .c_bot_n(c_bot_n),
                  .c_top(c_top), .c_pre(c_pre), .t_abot(t_abot), .t_avdc(t_avdc),
                  .t_abb(t_abb), .t_bbot(t_bbot), .t_bvdc(t_bvdc), .par(par), .run(run));
 

@@ -7,7 +7,7 @@
 `timescale 1ns/1ps
 module ctrl_reset_tb;
     reg clk = 1'b0, clk_bridge = 1'b0, en = 1'b0, vok = 1'b1;
-    reg reg_hi = 1'b0, m12 = 1'b0, m23 = 1'b0, ack1 = 1'b1, ack2 = 1'b0;
+    reg reg_hi = 1'b0, m12 = 1'b0, m23 = 1'b0, vhi = 1'b0, ack1 = 1'b1, ack2 = 1'b0;
     wire rst_n, hsp, lsp_n, hsn, lsn_n;
     wire c_bot_n, c_top, c_pre, t_abot, t_avdc, t_abb, t_bbot, t_bvdc, par, run;
     wire VPWR, VGND;
@@ -15,7 +15,7 @@ module ctrl_reset_tb;
     ctrl_clk uclk (.VPWR(VPWR), .VGND(VGND), .clk(clk), .clk_bridge(clk_bridge), .en(en),
                    .vok(vok), .rst_n(rst_n), .hsp(hsp), .lsp_n(lsp_n), .hsn(hsn), .lsn_n(lsn_n));
     ctrl_ch uch (.VPWR(VPWR), .VGND(VGND), .clk(clk), .rst_n(rst_n), .reg_hi(reg_hi), .m12(m12),
-                 .m23(m23), .ack1(ack1), .ack2(ack2), .c_bot_n(c_bot_n), .c_top(c_top),
+                 .m23(m23), .vhi(vhi), .ack1(ack1), .ack2(ack2), .c_bot_n(c_bot_n), .c_top(c_top),
                  .c_pre(c_pre), .t_abot(t_abot), .t_avdc(t_avdc), .t_abb(t_abb),
                  .t_bbot(t_bbot), .t_bvdc(t_bvdc), .par(par), .run(run));
 

@@ -6,17 +6,20 @@
 // period, not from the RTL: each pump period it predicts what the phase-1 and phase-2 lines
 // must be, and the bench compares them 2.5 us into each phase (after every handshake settles).
 //   - reset (en or vok low): tops open, bottoms to VSS, no transfer, par off, run low, bridge
-//     in the zero state (both low sides on);
+//     in the zero state (both low sides on); released at the second falling edge with en and
+//     vok high;
 //   - decision: a transfer happens in phase 2 of period k exactly when reg_hi was low at the
 //     rising edge that opened period k (the end of the previous transfer);
 //   - mode: m12/m23 pass two synchronising flops and the mode register (three rising edges);
-//     the transfer lines follow the mode of the rising edge that opened the period;
-//   - precharge: c_pre in phase 1 only, for the 7 periods after a step from 1x into 2x/3x,
-//     while reg_hi is low;
+//     the transfer lines follow the mode of the rising edge that opened the period; the mode is
+//     1x while vhi (VDC above 0.7 VBAT, two synchronising flops) is low, and a step from 1x to
+//     3x takes 2x for 7 periods first;
+//   - precharge: c_pre in phase 1 only, while the synchronised comparators ask for 2x or 3x,
+//     vhi is low and reg_hi is low;
 //   - bridge: OUTP-OUTN follows clk_bridge (A when high, C when low) after the synchroniser;
 //     a high side and the low side of its own leg are never on together, and no two bridge
 //     lines change at the same pump edge.
-// Random stimulus (fixed seed, named below) drives reg_hi, m12/m23 and clk_bridge; the VBAT side
+// Random stimulus (fixed seed, named below) drives reg_hi, m12/m23, vhi and clk_bridge; the VBAT side
 // is modelled by ack1/ack2 following the group lines after a random 20-200 ns.
 `timescale 1ns/1ps
 module ctrl_tb;
@@ -24,7 +27,7 @@ module ctrl_tb;
     localparam integer PERIODS = 600;
 
     reg clk = 1'b1, clk_bridge = 1'b0, en = 1'b1, vok = 1'b1;   // en falls at 1 ns: reset
-    reg reg_hi = 1'b0, m12 = 1'b0, m23 = 1'b0;
+    reg reg_hi = 1'b0, m12 = 1'b0, m23 = 1'b0, vhi = 1'b0;
     wire rst_n, hsp, lsp_n, hsn, lsn_n;
     wire c_bot_n, c_top, c_pre, t_abot, t_avdc, t_abb, t_bbot, t_bvdc, par, run;
     reg ack1 = 1'b1, ack2 = 1'b0;
@@ -34,7 +37,7 @@ module ctrl_tb;
     ctrl_clk uclk (.VPWR(VPWR), .VGND(VGND), .clk(clk), .clk_bridge(clk_bridge), .en(en),
                    .vok(vok), .rst_n(rst_n), .hsp(hsp), .lsp_n(lsp_n), .hsn(hsn), .lsn_n(lsn_n));
     ctrl_ch uch (.VPWR(VPWR), .VGND(VGND), .clk(clk), .rst_n(rst_n), .reg_hi(reg_hi), .m12(m12),
-                 .m23(m23), .ack1(ack1), .ack2(ack2), .c_bot_n(c_bot_n), .c_top(c_top),
+                 .m23(m23), .vhi(vhi), .ack1(ack1), .ack2(ack2), .c_bot_n(c_bot_n), .c_top(c_top),
                  .c_pre(c_pre), .t_abot(t_abot), .t_avdc(t_avdc), .t_abb(t_abb),
                  .t_bbot(t_bbot), .t_bvdc(t_bvdc), .par(par), .run(run));
 
@@ -63,9 +66,9 @@ module ctrl_tb;
     reg [1:0] rs = 2'd0;            // reset release counter (two rising edges)
     reg xfer_ref = 1'b0;            // transfer expected in this period's phase 2
     integer nrun = 0;               // rising edges since reset release (mode valid from the 3rd)
-    reg [1:0] sm12 = 2'd0, sm23 = 2'd0;   // synchroniser model
+    reg [1:0] sm12 = 2'd0, sm23 = 2'd0, shi = 2'd0;   // synchroniser model
     reg [1:0] mode_ref = 2'd0;      // 0: 1x, 1: 2x, 2: 3x
-    integer prewin_ref = 0;         // precharge periods left
+    integer cnt_ref = 0;            // periods of 2x left before 3x
     reg [1:0] bsync = 2'd0;         // bridge synchroniser model
     reg pol_ref;                    // expected settled polarity (1: A)
     reg reg_at_rise;
@@ -74,28 +77,40 @@ module ctrl_tb;
         run_ref <= 1'b0; rs <= 2'd0;
     end
 
-    always @(posedge clk) begin : model
-        reg [1:0] mode_new;
-        reg_at_rise = reg_hi;
-        if (!(en && vok)) begin
-            rs = 0; run_ref = 0; xfer_ref = 0; sm12 = 0; sm23 = 0; mode_ref = 0; nrun = 0;
-            prewin_ref = 0; bsync = 0;
-        end else begin
-            // reset release after two rising edges with en and vok high
+    // reset release after two falling edges with en and vok high
+    always @(negedge clk) begin
+        if (!(en && vok)) begin rs = 0; run_ref = 0; end
+        else begin
             if (rs < 2) rs = rs + 1;
-            if (run_ref) begin
-                mode_new = sm23[1] ? 2'd2 : (sm12[1] ? 2'd1 : 2'd0);
-                if (mode_ref == 2'd0 && mode_new != 2'd0) prewin_ref = 7;
-                else if (prewin_ref > 0) prewin_ref = prewin_ref - 1;
-                mode_ref = mode_new;
-                sm12 = {sm12[0], m12}; sm23 = {sm23[0], m23};
-                if (nrun < 3) nrun = nrun + 1;
-                xfer_ref = ~reg_at_rise && (nrun == 3);
-                bsync = {bsync[0], clk_bridge};
-            end else begin
-                xfer_ref = 0;
-            end
             run_ref = (rs == 2);
+        end
+    end
+
+    // the mode that the synchronised comparators ask for
+    function [1:0] want(input [1:0] s12, input [1:0] s23);
+        want = s23[1] ? 2'd2 : (s12[1] ? 2'd1 : 2'd0);
+    endfunction
+
+    always @(posedge clk) begin : model
+        reg [1:0] mode_new, w;
+        reg_at_rise = reg_hi;
+        if (!(en && vok) || !run_ref) begin
+            xfer_ref = 0;
+            if (!(en && vok)) begin
+                sm12 = 0; sm23 = 0; shi = 0; mode_ref = 0; nrun = 0; cnt_ref = 0; bsync = 0;
+            end
+        end else begin
+            w = want(sm12, sm23);
+            if (!shi[1]) mode_new = 2'd0;
+            else if (w == 2'd2 && (mode_ref == 2'd0 || cnt_ref > 0)) mode_new = 2'd1;
+            else mode_new = w;
+            if (mode_ref == 2'd0 && mode_new != 2'd0) cnt_ref = 7;
+            else if (cnt_ref > 0) cnt_ref = cnt_ref - 1;
+            mode_ref = mode_new;
+            sm12 = {sm12[0], m12}; sm23 = {sm23[0], m23}; shi = {shi[0], vhi};
+            if (nrun < 3) nrun = nrun + 1;
+            xfer_ref = ~reg_at_rise && (nrun == 3);
+            bsync = {bsync[0], clk_bridge};
         end
         k = k + 1;
     end
@@ -111,7 +126,7 @@ module ctrl_tb;
             if (!c_top || c_bot_n) fail("phase 1: charge lines not on");
             if (g2) fail("phase 1: a transfer line is on");
             if (par != (mode_ref == 2'd2)) fail("phase 1: par differs from the 3x mode");
-            if (c_pre != ((mode_ref != 2'd0) && (prewin_ref > 0) && !reg_hi))
+            if (c_pre != ((want(sm12, sm23) != 2'd0) && !vhi && !reg_hi))
                 fail("phase 1: precharge differs from the model");
             if (!run) fail("running but run is low");
         end
@@ -188,6 +203,8 @@ module ctrl_tb;
                 endcase
             end
             if (($unsigned($random(seed)) % 25) == 0) clk_bridge = ~clk_bridge;
+            // VDC passes 0.7 VBAT now and then (held for many periods: vhi moves slowly)
+            if (($unsigned($random(seed)) % 30) == 0) vhi = ~vhi;
             if (($unsigned($random(seed)) % 200) == 0) begin
                 // a short reset by en, or a dip of the logic-rail detector
                 if ($unsigned($random(seed)) % 2) en = 1'b0; else vok = 1'b0;

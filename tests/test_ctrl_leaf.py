@@ -51,3 +51,15 @@ def test_missing_cell_fails(tmp_path):
 def test_garbled_cell_fails(tmp_path):
     rc, _ = run(tmp_path, ext="* nothing here\n")
     assert rc == 1
+
+
+def test_rename(tmp_path):
+    (tmp_path / "x.cdl").write_text(CDL.replace(".ENDS\n", ".ENDS ctrl_x\n"))
+    d = tmp_path / "ext"
+    d.mkdir()
+    (d / "sky130_fd_sc_hd__inv_1.spice").write_text(EXT)
+    out = tmp_path / "out.spice"
+    assert ctrl_leaf.main(["x", str(tmp_path / "x.cdl"), str(d), str(out), "ctrl_x_sc"]) == 0
+    text = out.read_text()
+    assert ".SUBCKT ctrl_x_sc VGND VPWR a y" in text and ".ENDS ctrl_x_sc" in text
+    assert "ctrl_x " not in text

@@ -67,9 +67,9 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     t = np.linspace(0, 1e-3, 100001)
     y = exp_rise(t, 0.0, 7.2, 100e-6, 50e-6)
     np.savetxt(tmp_path / "vdc.txt", np.c_[t, y])
+    (tmp_path / "run.sp").write_text("* deck\n.tran 20n 1m 0 1u\n.end\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    settle.main(["--target", "7.2", "--pct", "3", "--t0", "50e-6", "--t-end", "1e-3",
-                 "--peak-name", "peak_mv"])
+    settle.main(["--target", "7.2", "--pct", "3", "--t0", "50e-6", "--peak-name", "peak_mv"])
     out = capsys.readouterr().out
     assert "t_settle_us = 350.6" in out
     assert "peak_mv = 0.00" in out
@@ -79,6 +79,15 @@ def test_cut_short_record_fails(tmp_path, monkeypatch):
     t = np.linspace(0, 0.8e-3, 8001)
     y = exp_rise(t, 0.0, 7.2, 100e-6, 50e-6)
     np.savetxt(tmp_path / "vdc.txt", np.c_[t, y])
+    (tmp_path / "run.sp").write_text("* deck\n.tran 20n 1m 0 1u\n.end\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="before the run's stop time"):
-        settle.main(["--target", "7.2", "--pct", "3", "--t0", "50e-6", "--t-end", "1e-3"])
+        settle.main(["--target", "7.2", "--pct", "3", "--t0", "50e-6"])
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    t = np.linspace(0, 1e-3, 1001)
+    np.savetxt(tmp_path / "vdc.txt", np.c_[t, exp_rise(t, 0.0, 7.2, 100e-6, 50e-6)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="missing deck"):
+        settle.main(["--target", "7.2", "--pct", "3", "--t0", "50e-6"])

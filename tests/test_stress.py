@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+import deck
 import stress
 
 LISTING = """
@@ -128,7 +129,35 @@ def test_kit_cells_needed_and_missing_cell(tmp_path, monkeypatch):
 
 
 def test_tran_stop_reads_units():
-    assert stress.tran_stop(".tran 20n 1.25m 0 100n\n") == pytest.approx(1.25e-3)
-    assert stress.tran_stop("* x\n.TRAN 1n 5u\n") == pytest.approx(5e-6)
+    assert deck.tran_stop(".tran 20n 1.25m 0 100n\n") == pytest.approx(1.25e-3)
+    assert deck.tran_stop("* x\n.TRAN 1n 5u\n") == pytest.approx(5e-6)
+    assert deck.tran_stop(".tran 1n 2e-3\n") == pytest.approx(2e-3)
     with pytest.raises(ValueError):
-        stress.tran_stop("* no analysis\n")
+        deck.tran_stop("* no analysis\n")
+    with pytest.raises(ValueError):
+        deck.tran_stop(".tran 1n 5x7u\n")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_junction_forward_and_pump_minimum(tmp_path):
+    # NMOS with its body at 0 and terminals at 3 V and -0.4 V (then swapped): forward 0.4 V,
+    # not 3 V the other way. PMOS with body 3 V, terminals 2 V and 3.5 V: forward 0.5 V. A
+    # well diode (anode p-well) forward 0.2 V. The PMOS sits in the pump core: its lowest node
+    # is 2 V, while the NMOS (outside the core) reaches -0.4 V and must not count.
+    src = ["vd d 0 pwl(0 3 2u 3 2.01u -0.4)", "vs s 0 pwl(0 -0.4 2u -0.4 2.01u 3)", "vg g 0 1",
+           "vb b 0 0", "vpd pd 0 2", "vps ps 0 pwl(0 3 1u 3 1.01u 3.5)", "vpg pg 0 2",
+           "vpb pb 0 3", "vw w 0 0.2", "vn n 0 0"]
+    hv = [("xdut.xn.m", ["d", "g", "s", "b"], "n"),
+          ("xdut.xch.xpump.m", ["pd", "pg", "ps", "pb"], "p")]
+    labels = stress.exprs(hv, [], [], [], [("xdut.xw.d", ["w", "n"])])
+    vals = ngspice_eval(tmp_path, labels, src)
+    fig, _ = stress.worst(vals, labels)
+    assert fig["junction_fwd_v"] == pytest.approx(0.5, abs=1e-3)
+    assert fig["vmin_pump_v"] == pytest.approx(2.0, abs=1e-3)
+    assert fig["well_fwd_v"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_pump_minimum_picks_lowest_in_both_orders():
+    labels = [("a", "nodemin", ""), ("b", "nodemin", "")]
+    assert stress.worst([0.3, -1.0], labels)[0]["vmin_pump_v"] == pytest.approx(-0.3)
+    assert stress.worst([-1.0, 0.3], labels)[0]["vmin_pump_v"] == pytest.approx(-0.3)
