@@ -155,3 +155,27 @@ unless said otherwise). Newest last.
     well selector follows them below the substrate. Open (pending row pump_start). The
     whole-driver start-up precharges VDC toward VBAT before 3x transfers; whether it avoids this
     state is not shown yet (startup does not finish inside CI's cap).
+29. **A leaner ls_up cost almost as many time points as the old one** (time-point count at tt:
+    blk_ls_up's source and loads with a 100 kHz input, 51 us, at the whole-driver solver options
+    reltol 1e-4, trtol 20, chgtol 1e-16, maximum step 1 us; run outside CI, deck not committed).
+    The old ls_up took 164-175 accepted points per input edge, the source alone 61-72. The ok
+    gating folded into the latch (15 MOS instead of 22: enable NMOS in the na stack, a PMOS
+    forcing na high, output inverters on the latch nodes) took 148-161; stronger latch PMOS
+    139-151; a self-timed strong pull-up with weak keepers 144-163. Cause: the points follow the
+    number of transitions in sequence, not their speed: in -> latch node falls -> the other
+    latch node rises through a weak PMOS -> the outputs, each 200 fF transition costing 20-40
+    points and each weakly driven node a long settling tail. Two ideal VBAT-level drives on the
+    output inverters (the floor) took 105-113. Fix: the outputs are the latch nodes (one stage
+    to the first output edge, one more to the second): 138-139 points per edge with both
+    outputs loaded, 128-135 with one, 13 MOS.
+30. **A stronger latch PMOS lost the lowest logic rail** (private ramp of the logic rail 0.6 to
+    1.6 V in 50 us with a 1 MHz input, ok tied high, slow: the latch with W=1 L=0.5 PMOS
+    resolved only at 1.35 V, above the detector's 1.347 V trip: vok_margin would go negative).
+    Cause: a ratioed latch fight against a PMOS at full Vsg = vbat. Fix: each pull-up is two PMOS
+    in series, the lower one gated by the logic input of the stack that fights it; during the
+    fight it sees only Vsg = vbat - vlogic.
+31. **That series PMOS is strongest at the fast corner** (same private ramp: PMOS W=4 with
+    stacks W=8 resolved at 1.23 V at fast, 48 mV under the 1.278 V trip, against 1.17 V at slow).
+    Cause: at fast, vbat - vlogic is largest (3.3 V cell) and |Vtp| lowest (125 C). Fix: stacks
+    W=10, PMOS W=3: blk_vok_ramp ls_min_v 1.152 V tt, 1.118 V slow, 1.149 V fast (vok_margin
+    170, 228, 130 mV).
