@@ -4,7 +4,8 @@ blk_ls_up: ls_up delay, edges, gating by ok, logic-node kick and idle current
 * edges) through 10 kOhm. out and outb each loaded with 200 fF (stand-in for
 * one gate driver input plus ~300 um of route).
 * Sequence: ok low 0-300 ns while in toggles (out must stay 0, outb high);
-* ok rises at 300 ns; in rises at 500 ns, falls at 800 ns; quiet from 1 us.
+* ok rises at 300 ns; in rises at 500 and 900 ns, falls at 600 and 1000 ns;
+* quiet (in low) from about 1 us.
 
 Vbat vbat 0 {vdd}
 Vlog vlogic 0 {vlogic}

@@ -5,7 +5,8 @@ blk_vok_ramp: vlogic_ok trip points against the lowest vlogic where ls_up works
 * A kit buffer on the ramping rail toggles at 500 kHz (stimulus scaled to the
 * rail, 5 ns edges, 1 kOhm) and drives two ls_up: xref with ok tied to vbat
 * (shows where a shifter resolves) and xdut gated by the detector's ok.
-* ok is loaded with 14 more ls_up ok inputs (stand-in: 150 fF) plus route.
+* ok is loaded with the other 13 ls_up ok inputs of the channel plus route
+* (stand-in: 300 fF).
 .param tr0=50u tramp=200u tf0=300u
 
 Vbat vbat 0 pwl(0 0 20u {vdd})
@@ -19,8 +20,10 @@ Rin src srcb 1k
 Xbin srcb 0 0 vlogic vlogic inl sky130_fd_sc_hd__buf_1
 
 Xok vlogic ok vbok 0 vlogic_ok
-* ok fan-out stand-in: 14 more shifters' ok inputs (~10 fF each) and route
-Cok ok 0 150f
+* ok fan-out stand-in: 13 more shifters' ok inputs (~20 fF each: the enable
+* NMOS W=10 L=0.5 at ~3 fF/um2 plus overlap, and the W=1 PMOS) and ~40 fF of
+* route
+Cok ok 0 300f
 
 Xref inl vbat rout routb vlogic vbat 0 ls_up
 Xdut inl ok out outb vlogic vbat 0 ls_up
