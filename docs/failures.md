@@ -179,3 +179,8 @@ unless said otherwise). Newest last.
     Cause: at fast, vbat - vlogic is largest (3.3 V cell) and |Vtp| lowest (125 C). Fix: stacks
     W=10, PMOS W=3: blk_vok_ramp ls_min_v 1.152 V tt, 1.118 V slow, 1.149 V fast (vok_margin
     170, 228, 130 mV).
+32. **The cascode midpoint of ls_up rose above the logic rail** (blk_ls_up, tt, with the enable
+    NMOS at the bottom of the na stack: mid_max_v 1.883 V against a 1.8 V rail). Cause: while ok
+    was low, the node between the input and the open enable floated, and the input's edges
+    kicked it and the midpoint above vlogic - Vt. Fix: the enable sits at the top of the stack,
+    next to the output; the input's source is vss again (mid_max_v 1.43 V tt, 1.79 V fast).

@@ -33,6 +33,10 @@ shifters), `signoff sim` at each corner:
 | lowest logic rail that works, ls_min_v (V) | 1.152 | 1.118 | 1.149 |
 | vok_margin (mV) | 170 | 228 | 130 |
 
+Idle current from vbat in each held state at fast (125 C, 3.3 V; private transient deck with
+blk_ls_up's source and loads, average over 1.5-2 us): in high 3.1 nA, in low 2.0 nA, ok low with
+in high 3.2 nA, logic rail absent with ok low 0.5 nA; out = 0 and outb = vbat in the last two.
+
 The largest v(inl) and v(inb) at fast exceed the 1.98 V rail by 5 and 10 mV: the kit buffer that
 drives in overshoots by itself (inl), and the kit inverter's output by its own Miller coupling
 of the 5 ns input edge; the shifter's cascodes keep its 0..vbat nodes off these nodes. The old
