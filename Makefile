@@ -24,7 +24,7 @@ build/ctrl/%.v: rtl/%.sv scripts/synth_ctrl.tcl
 	  || { tail -20 build/ctrl/$*.yosys.log; exit 1; }
 # The kit cells it uses are extracted from the kit's layout views by Magic (device junctions
 # and node capacitances of at least CTHRESH fF, no resistance): the kit's own SPICE views carry
-# neither, and there the flops' internal nodes switch in picoseconds (docs/failures.md, 27).
+# neither, and there the flops' internal nodes switch in picoseconds (doc/failures.md, 27).
 CTHRESH := 0.1
 build/ctrl/%_sc.spice build/ctrl/%.cdl: build/ctrl/%.v scripts/ctrl_cdl.tcl scripts/ctrl_ports.py scripts/extract_sc.tcl scripts/ctrl_leaf.py
 	TOP=$* NETLIST=$< OUT=build/ctrl/$*.cdl openroad -no_init -exit scripts/ctrl_cdl.tcl \
@@ -56,11 +56,11 @@ sim: ctrl
 	$(PYTHON) scripts/plot_sim.py build/signoff/sim/spec/reg_1v5/tt/reg.raw build/sim_reg_1v5.png
 
 # ---------------------------------------------------------------- gm/ID and delay tables
-# Written by scripts/gmid.py through signoff's corner headers; copied to docs/tables/.
+# Written by scripts/gmid.py through signoff's corner headers; copied to doc/tables/.
 tables: ctrl
 	$(SIGNOFF) sim signoff/agalume.toml gmid --corner tt,slow,fast --out build/signoff/tables
-	@mkdir -p docs/tables
-	for c in tt slow fast; do cp build/signoff/tables/spec/gmid/$$c/gmid_$$c.csv build/signoff/tables/spec/gmid/$$c/delay_$$c.csv docs/tables/; done
+	@mkdir -p doc/tables
+	for c in tt slow fast; do cp build/signoff/tables/spec/gmid/$$c/gmid_$$c.csv build/signoff/tables/spec/gmid/$$c/delay_$$c.csv doc/tables/; done
 
 # ---------------------------------------------------------------- short tests
 test:

@@ -1,5 +1,6 @@
 blk_cmp: comparator trip points, hysteresis and delay at common modes 0.3, 1.5, 2.4 V
-* Three comparators share one bias block (the real one). Comparator k has
+* Three comparators share one bias block (the real one). The first (0.3 V) is the regulation
+* comparator's form (wh=0.7: smaller hysteresis), the others the form of every other use. Comparator k has
 *   inn = common mode cm_k (bench source through 10 kOhm, like vref),
 *   inp = cm_k - 40 mV + a slow triangle (+-40 mV, 0.4 mV/us) + a delay step,
 * also through 10 kOhm with 10 ns edges. Each output drives a stand-in for its next
@@ -29,7 +30,7 @@ Vt1 sp1b sp1a pwl(0 0 50u 0 250u 0.08 450u 0 500u 0)
 Vs1 sp1 sp1b pulse(0 0 5u 10n 10n 15u 100u)
 Vu1 sp1c sp1 pulse(0 0 20u 10n 10n 100u 200u)
 Rp1 sp1c inp1 10k
-x1 inp1 inn1 out1 vbn vbp vbat 0 cmp
+x1 inp1 inn1 out1 vbn vbp vbat 0 cmp wh=0.7
 * next-stage stand-in
 C1 out1 0 20f
 * ---- cm 1.5 V (this one's supply goes through an ammeter)

@@ -1,6 +1,6 @@
 * Agalume: one driver channel (wiring only). Analog blocks on the cell supply, the
 * per-channel controller (ctrl_ch) on the logic rail, level shifters between them.
-* Signal conventions and the switch map: docs/blocks.md.
+* Signal conventions and the switch map: doc/blocks.md.
 *
 * Ports
 *   vbat vss vlogic        supplies
@@ -50,8 +50,9 @@ xd_ack2 ack2 ack2_l vlogic vbat vss ls_down
 xbias vbn vbp vbat vss bias
 xlad vbat t12 t23 thi vss ladder
 xdiv vdc mid tap vss divider
-* regulation: reg high when vdc/3 > vref (VDC above target: skip the next transfer)
-xc_reg tap vref reg vbn vbp vbat vss cmp
+* regulation: reg high when vdc/3 > vref (VDC above target: skip the next transfer); small
+* hysteresis (wh=0.7, cells/cmp.spice) so that the limit cycle at VREF 0.3 V fits its band
+xc_reg tap vref reg vbn vbp vbat vss cmp wh=0.7
 * mode: m12 high when vref > 0.25 vbat (2x or 3x), m23 when vref > 0.567 vbat (3x)
 xc_m12 vref t12 m12 vbn vbp vbat vss cmp
 xc_m23 vref t23 m23 vbn vbp vbat vss cmp

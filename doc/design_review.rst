@@ -4,7 +4,7 @@ Second review of the plan: cases that held
 Five cases were raised by reading the plan and the specification, before any simulation. Each
 that held for the plan is entered here in short, with what the design does about it now and the
 bench or row that shows it. The project's own review table of the first round (R1 to R10) is
-docs/review.md; the status of every bench named here is in docs/review.md and signoff/pending.
+doc/review.md; the status of every bench named here is in doc/review.md and signoff/pending.
 
 S1. The reservoir's MIM capacitors were overstressed
 -----------------------------------------------------

@@ -3,7 +3,7 @@
 //
 // Phases: phase 1 (clk high) charges every flying-capacitor unit across the cell supply
 // (group 1: c_bot, c_top, c_pre); phase 2 (clk low) transfers in the present mode (group 2:
-// the t_* lines). See docs/blocks.md for the switch map.
+// the t_* lines). See doc/blocks.md for the switch map.
 //
 // Decision (bang-bang): d1 samples the regulation comparator (reg = VDC above target) at the
 // rising clk edge, the end of a transfer, so the packet just delivered is seen; d2 resamples it

@@ -10,7 +10,7 @@ subcircuit (the transistor leaves are ctrl_clk_sc and ctrl_ch_sc, beside the co-
 ctrl_clk and ctrl_ch of the whole-driver decks). Each kit cell becomes a subcircuit
 sc_ext__<cell> (the kit's name after 'sky130_fd_sc_hd__'), and the CDL's instances refer to
 those. The kit's own SPICE views carry no junction areas and no node capacitance; there the
-internal nodes of a flop switch in picoseconds (docs/failures.md, entry 27).
+internal nodes of a flop switch in picoseconds (doc/failures.md, entry 27).
 Fails when a cell's extracted port list differs from its CDL master's, or a cell is missing.
 """
 import os

@@ -6,8 +6,9 @@
 signoff sets SIGNOFF_HEADER (models of the corner), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR
 (the run folder). The deck is a plain whole-driver deck (stimulus and .tran, no .control).
 
-1. ngspice expands the circuit (`listing e`); every MOSFET, kit diode and MIM capacitor is read
-   from the expanded listing with its hierarchical node names.
+1. ngspice expands the circuit (`listing e`); every MOSFET, kit diode and MIM capacitor of the
+   macro (instance xdut; the bench's own kit buffers are not judged) is read from the expanded
+   listing with its hierarchical node names.
 2. A second run saves exactly those nodes and, after the transient, reduces each device's
    terminal voltages to their worst value over every time point (nutmeg vecmax over the full
    time resolution, no interpolation).
@@ -134,7 +135,8 @@ def diff(a, b):
     return f"({v(a)}-{v(b)})"
 
 
-PUMP_PATH = "xdut.xch.xpump."
+DUT_PATH = "xdut."
+PUMP_PATH = DUT_PATH + "xch.xpump."
 
 
 def exprs(hv, lv, mim, kd, wd, pump_path=PUMP_PATH):
@@ -308,7 +310,8 @@ def main(argv):
     # pass 1: expanded listing
     lst = run(os.path.join(folder, "stress_list.sp"), folder,
               deck + "\n.control\nlisting e\nquit\n.endc\n.end\n")
-    devs = parse_listing(lst)
+    # the macro's devices only: the bench's own kit buffers (clocks, en) are not the design
+    devs = [d for d in parse_listing(lst) if d[1].startswith(DUT_PATH)]
     srcs = [open(env["NETLIST"]).read(), rest]
     for inc in re.findall(r"^\.include\s+(\S+)", rest, flags=re.M | re.I):
         srcs.append(open(inc).read())

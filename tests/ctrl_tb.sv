@@ -2,7 +2,7 @@
 // Prints "failures = N" (the command bench `ctrl` of signoff/agalume.toml) and exits 0 either
 // way; the figure is judged by the row ctrl_bench.
 //
-// The reference model below is written from docs/blocks.md and the architecture, period by
+// The reference model below is written from doc/blocks.md and the architecture, period by
 // period, not from the RTL: each pump period it predicts what the phase-1 and phase-2 lines
 // must be, and the bench compares them 2.5 us into each phase (after every handshake settles).
 //   - reset (en or vok low): tops open, bottoms to VSS, no transfer, par off, run low, bridge

@@ -57,6 +57,6 @@ At slow: 175-184 before, 143-148 after; at fast: 161-162 before, 127-130 after (
 
 ![ls_up at three corners](plots/ls_up.png)
 
-`docs/plots/ls_up.png`: in, ok, out and outb of blk_ls_up at tt, slow and fast (schematic),
+`doc/plots/ls_up.png`: in, ok, out and outb of blk_ls_up at tt, slow and fast (schematic),
 drawn by `scripts/plot_ls_up.py` from rawfiles of the decks that signoff wrote for those runs
 (ngspice -b -r).
