@@ -1,5 +1,6 @@
 # Agalume LC lens driver: build and check.
 #   make sim     the main job: the whole driver at typical, VREF 1.5 V (figures + plot)
+#   make whole   every whole-driver bench at one corner (CORNER=tt), outside CI
 #   make check   everything from source, the short tests and signoff on each configuration
 SHELL := /bin/bash
 export TMPDIR := /tmp
@@ -9,7 +10,7 @@ CTRL := ctrl_clk ctrl_ch
 CTRL_SPICE := $(CTRL:%=build/ctrl/%_sc.spice) build/ctrl/ctrl_clk_cosim.spice build/ctrl/ctrl_cosim.vvp
 SC_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all ctrl sim tables test check clean ctrl-bench ctrl-reset flow
+.PHONY: all ctrl sim whole tables test check clean ctrl-bench ctrl-reset flow
 all: ctrl
 
 # ---------------------------------------------------------------- controller
@@ -41,19 +42,35 @@ build/ctrl/ctrl_clk_cosim.spice build/ctrl/ctrl_ch_cosim.spice build/ctrl/ctrl_c
   scripts/ctrl_cosim.py build/ctrl/ctrl_clk.v build/ctrl/ctrl_ch.v build/ctrl/ctrl_clk.cdl build/ctrl/ctrl_ch.cdl
 	$(PYTHON) scripts/ctrl_cosim.py build/ctrl build/ctrl/ctrl_clk.v build/ctrl/ctrl_clk.cdl \
 	  build/ctrl/ctrl_ch.v build/ctrl/ctrl_ch.cdl
-build/ctrl/ctrl_cosim.vvp: build/ctrl/ctrl_cosim.v build/ctrl/ctrl_clk.v build/ctrl/ctrl_ch.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ $^ $(SC_V)/primitives.v \
-	  $(SC_V)/sky130_fd_sc_hd.v
+# The kit's functional models declare a 1 ps precision, which would set the co-simulation's
+# tick; a build copy at 1 ns precision (the delays stay 1 ns a cell) keeps the shim's tick at 1 ns
+# (scripts/ctrl_cosim.py says why).
+build/ctrl/sc_1ns/%.v: $(SC_V)/%.v
+	@mkdir -p build/ctrl/sc_1ns
+	sed 's#^`timescale 1ns / 1ps#`timescale 1ns / 1ns#' $< > $@
+	@! grep -q '^`timescale.*ps' $@ || { echo "ctrl: $@ keeps a ps timescale"; exit 1; }
+build/ctrl/ctrl_cosim.vvp: build/ctrl/ctrl_cosim.v build/ctrl/ctrl_clk.v build/ctrl/ctrl_ch.v \
+  build/ctrl/sc_1ns/primitives.v build/ctrl/sc_1ns/sky130_fd_sc_hd.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ $^
 
 # ---------------------------------------------------------------- main job
-# CI caps every whole-driver run at 5 minutes; the main job runs reg_1v5 to its end (an hour or
-# more on one thread), from a copy of the configuration with that cap raised to 180 minutes.
+# The whole driver at typical, VREF 1.5 V: its figures, and a plot of VDC and OUTP-OUTN.
 sim: ctrl
 	@mkdir -p build
-	awk '/^name = "reg_1v5"/{f=1} f && /^minutes = /{print "minutes = 180"; f=0; next} {print}' \
-	  signoff/agalume.toml > build/sim.toml
-	$(SIGNOFF) sim build/sim.toml reg_1v5 --corner tt --out build/signoff/sim
+	$(SIGNOFF) sim signoff/agalume.toml reg_1v5 --corner tt --out build/signoff/sim
 	$(PYTHON) scripts/plot_sim.py build/signoff/sim/spec/reg_1v5/tt/reg.raw build/sim_reg_1v5.png
+
+# ---------------------------------------------------------------- whole-driver runs outside CI
+# Every whole-driver deck at one corner (CORNER=tt by default), one signoff sim each, as many at
+# once as the machine has cores; the figures go to build/whole/BENCH.log. The benches are those
+# of signoff/whole/agalume_whole.toml, which CI does not run (their rows are in signoff/pending).
+CORNER ?= tt
+WHOLE := reg_0v3 rampup rampdown startup startup_late startup_early step0v9 stress stress_1v5
+whole: ctrl
+	@mkdir -p build/whole
+	@printf '%s\n' $(WHOLE) | xargs -P $$(nproc) -I{} sh -c \
+	  '$(SIGNOFF) sim signoff/whole/agalume_whole.toml {} --corner $(CORNER) --out build/whole/{} > build/whole/{}.log 2>&1; \
+	   echo "{}: exit $$?"; grep -h "^row " build/whole/{}.log'
 
 # ---------------------------------------------------------------- gm/ID and delay tables
 # Written by scripts/gmid.py through signoff's corner headers; copied to doc/tables/.

@@ -9,7 +9,7 @@
 * 0.98 uA slow, 1.24 uA tt, 1.45 uA fast, own sweep of the kit model). The
 * long NMOS behaves the same way, so the static trip sits at 1.2-1.26 V at
 * all three corners (DC sweep), above the lowest vlogic at which ls_up
-* resolves (0.82 V fast, 0.99 V tt, 1.10 V slow) and below the rail's 1.62 V
+* resolves (1.15 V fast, 1.15 V tt, 1.12 V slow, blk_vok_ramp) and below the rail's 1.62 V
 * minimum. On a 200 us rail ramp the chain's RC (~20 x 25 fF of gate
 * capacitance) adds lag: ok rises at 1.28-1.35 V and falls at 1.03-1.14 V
 * (blk_vok_ramp at fast, tt and slow).
@@ -52,7 +52,7 @@ XPh c8 a vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * flows only while the rail crosses the trip)
 XPi1 a x vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNi1 a x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* a -> b -> ok: output buffer for ~15 shifters (~10 fF each) plus route
+* a -> b -> ok: output buffer for 14 shifters (~20 fF each) plus route
 XPi2 b a vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNi2 b a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XPi3 ok b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,13 +62,13 @@ XNi3 ok b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * the inverters already work at ~1 V: x would lag at 0 and ok would rise with
 * vbat. A 200 fF MIM from vbat to x (vs ~15 fF from x to vss) makes x follow
 * vbat on any supply ramp, so ok stays low (shown in blk_vok_ramp, 0-50 us).
-XCx vbat x sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCx x vbat sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * ...and the inverters start in the safe state: a low, b high
 XCa a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCb vbat b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* (c0 = metal 3 bottom plate, c1 = top plate.) Bottom plates sit on vbat or
-* on a; a's bottom plate to substrate (estimate: 16 um2 of metal 3 at
-* ~0.04 fF/um2, plus edge) is ~1 fF:
+XCb b vbat sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* (c0, the first terminal, is the top plate; c1 the metal 3 bottom plate.) Every bottom plate
+* sits on a supply (vbat or vss), where its capacitance to substrate does no harm; the top
+* plates on x, a and b add only their via and strap (~1 fF, in the wire loads below).
 Cbpa a vss 1f
 * wire loads (estimate: x runs ~30 um along the chain, ~3 fF)
 Cwx x vss 3f

@@ -14,8 +14,8 @@ agalume (cells/agalume.spice, top; shared by every channel)
  '- agalume_ch (cells/agalume_ch.spice, one channel; repeat it for a second channel)
      |- ctrl_ch         per-channel logic: mode, transfer decision, phase handshake, switch map
      |- ls_up x14       controller lines -> VBAT domain, gated by vlogic_ok
-     |- ls_down x5      reg, m12, m23, ack1, ack2 -> logic rail
-     |- bias, cmp x N, divider, ladder, reservoir, sinker
+     |- ls_down x6      reg, m12, m23, vhi, ack1, ack2 -> logic rail
+     |- bias, cmp x 7, divider, ladder, reservoir, sinker
      |- pump_core       switch array, drivers, flying caps, precharge
      '- hbridge         four-phase H-bridge
 ```
@@ -40,18 +40,18 @@ in signoff/agalume.toml.
 | block | ports | notes |
 |---|---|---|
 | bias | `vbn vbp vbat vss` | self-biased with start-up; vbn/vbp are gate voltages for the unit mirrors that cells/bias.spice defines |
-| cmp | `inp inn out vbn vbp vbat vss` | out = vbat when inp > inn (hysteresis about the crossing) |
+| cmp | `inp inn out vbn vbp vbat vss` (parameter wh) | out = vbat when inp > inn (hysteresis about the crossing; the regulation comparator has wh=0.7, a smaller hysteresis) |
 | divider | `vdc mid tap vss` | tap = vdc/3, mid = vdc/2 (joined to the reservoir's midpoint) |
 | reservoir | `vdc mid vss` | two series cap_mim_m3_1 banks, each under its 5 V range |
-| ladder | `vbat t12 t23 vss` | t12 = 0.25·vbat, t23 = 0.567·vbat |
+| ladder | `vbat t12 t23 thi vss` | t12 = 0.25·vbat, t23 = 0.567·vbat, thi = 0.35·vbat (vhi: mid = vdc/2 against thi, VDC above 0.7·vbat) |
 | sinker | see cells/sinker.spice | falling-step detector, SR latch, sink; force = VBAT-level shutdown |
 | ls_up | `in ok out outb vlogic vbat vss` | out = in AND ok at VBAT level; outb = not out |
 | ls_down | `in out vlogic vbat vss` | in VBAT-level, out on the logic rail through a kit buffer |
 | vlogic_ok | `vlogic ok vbat vss` | ok high (vbat) once the logic rail can drive ls_up |
 | pump_core | `c_top c_bot c_pre t_abot t_avdc t_abb t_bbot t_bvdc par ack1 ack2 vdc vbat vss` | see below |
 | hbridge | `hsp lsp hsn lsn outp outn vdc vbat vss` | high/low sides of the P and N legs |
-| ctrl_clk | see rtl/ctrl_clk.sv | gate netlist, kit cells, power pins VPWR VGND |
-| ctrl_ch | see rtl/ctrl_ch.sv | gate netlist, kit cells, power pins VPWR VGND |
+| ctrl_clk | see rtl/ctrl_clk.sv | gate netlist; in the whole-driver decks co-simulated in Icarus (build/ctrl/ctrl_clk_cosim.spice: adc_bridge in, dac_bridge and one kit buf_2 out), as extracted kit cells in blk_ctrl (ctrl_clk_sc) |
+| ctrl_ch | see rtl/ctrl_ch.sv | as ctrl_clk (ctrl_ch, ctrl_ch_sc); a second channel is ctrl_ch_2 of `scripts/ctrl_cosim.py --channels 2` |
 
 ## Pump switch map
 Flying capacitor A is unit A1 (20 pF) plus units A2+A3 (40 pF) whose top joins A1's top through
