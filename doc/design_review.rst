@@ -1,69 +1,185 @@
-Second review of the plan: cases that held
-==========================================
+Design review: every finding, its fix and what shows it
+=======================================================
 
-Five cases were raised by reading the plan and the specification, before any simulation. Each
-that held for the plan is entered here in short, with what the design does about it now and the
-bench or row that shows it. The project's own review table of the first round (R1 to R10) is
-doc/review.md; the status of every bench named here is in doc/review.md and signoff/pending.
+One table for every finding raised against the design: R1 to R10 (review of the plan, before
+any circuit), S1 to S5 (second review of the plan and the specification), F1 to F4 and the
+lesser findings L1 to L5 (review of the first landing, netlists and waveforms at typical).
+Each row gives the failing case, its severity (high: a row of the specification or a device
+is lost; medium: a figure or a corner is at risk; low: run time, clarity), the fix in the
+design (or why none), the bench, row or test that covers it, and its status. "Met" stands only
+where that run was made and met its figure; the runs are named, and every figure is from the
+schematic netlists (no block is drawn yet). Open items are also in signoff/pending, which CI
+prints. CI = the sign-off run of ``make check`` on this revision; "outside CI" = ``signoff
+sim`` or ``make whole`` runs named in the README.
 
-S1. The reservoir's MIM capacitors were overstressed
------------------------------------------------------
-The plan built the reservoir as one cap_mim_m3_1 array from VDC to ground. VDC reaches 7.2 V
-(7.5 V on the port), while the kit gives this capacitor a range of 0 to 5.0 V across its plates.
-No row measured it, and the MIM model does not break down, so every row would have passed.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 20 22
 
-Now: the reservoir is two series banks of about 1640 pF each (800 pF effective at typical), with
-the midpoint held at VDC/2 by the regulation divider (cells/reservoir.spice, cells/divider.spice).
-Each bank sees at most half of VDC. The cost is area: about 1.6 mm2 of MIM instead of 0.4 mm2.
-The stress bench prints the largest voltage across any MIM (stress.mim_v), a project row of
-at most 5.0 V at every corner.
-
-S2. Precharge to the cell supply overshoots the bottom of 2x
--------------------------------------------------------------
-2x starts at VREF = 0.25 VBAT, whose target (0.75 VBAT) lies below the cell. A precharge that
-takes VDC to VBAT on a step into 2x leaves VDC hundreds of millivolts above target, and only
-the load discharges it.
-
-Now: the precharge switch is current-limited, conducts only while the controller's precharge
-window is open (seven pump periods after a start or a step out of 1x) and while the regulation
-comparator reports VDC below target; it stops at once, not at a clock edge, when the comparator
-trips (rtl/ctrl_ch.sv, c_pre). A bench steps VREF from 0 to 0.9 V at a 3.3 V cell
-(benches/step0v9.sp) and prints the overshoot above 2.7 V (step0v9.peak_mv, project row
-step0v9_peak: at most the regulation band, 111 mV; pending while the whole-driver run does not
-finish inside CI).
-
-S3. The bridge rows pass with DC or the wrong frequency on the LC cell
-------------------------------------------------------------------------
-RMS and mean-VDC rows cannot tell a 1 kHz bipolar square wave from a bridge stuck in one
-polarity, or one toggling at 500 Hz; DC damages a liquid crystal.
-
-Now: the regulation benches also print the mean of OUTP-OUTN over the bridge period against
-VDC (dc_pct) and the mean of each half period with its sign (pos_pct while clk_bridge is high,
-neg_pct while it is low). Project rows at every corner, for VREF 1.5 and 2.4 V: |dc_pct| at most
-2 %, pos_pct at least 95 %, neg_pct at most -95 % (polarity_*). These benches are whole-driver
-runs that do not finish inside CI yet, so the rows stand on the pending list.
-
-S4. The safe state was released before the level shifters could work
-----------------------------------------------------------------------
-With the cell up first and the logic rail rising slowly, a 1.1 V vlogic_ok trip would release
-the VBAT-side gating while the level shifters still could not flip, so latch states chosen at
-random would reach the switches.
-
-Now: vlogic_ok trips at about 1.32 V rising and 1.10 V falling (blk_vok_ramp, tt, schematic),
-and the slowest level shifter resolves from 0.99 V of logic rail, a margin of 331 mV at tt
-(benches/blk_vok_ramp.sp: cell first, logic rail ramped over 200 us; project row vok_margin,
-at least 0 mV at every corner; the corners' figures are in the sign-off report). The whole
-driver with the logic rail 200 us late (benches/startup_late.sp) prints the cell current before
-the rail comes (ibat_safe_ua, row startup_late_safe; pending while the run does not finish
-inside CI).
-
-S5. The controller was sealed inside one channel
--------------------------------------------------
-A second channel, planned to share the controller and clocks, would have needed new controller
-ports, a new hierarchy and a new logic flow.
-
-Now: the controller is two modules. ctrl_clk (clock synchronisation, reset, bridge sequence) is
-shared; ctrl_ch (mode, decision, handshake, switch map) is repeated per channel. The analog
-channel is its own subcircuit (cells/agalume_ch.spice, with its ctrl_ch), and the top
-(cells/agalume.spice) holds the shared parts: a second channel is a second agalume_ch instance
-on the same rst_n, ok and bridge lines. The flow places both parts as one block (rtl/ctrl_top.sv).
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - ramp-up misses 1 ms at the fast corner at a 2.7 V cell (load ignored in the budget)
+     - high
+     - divider 35 MOhm MIM-compensated; C_eff 30 pF in 3x; reservoir 800 pF effective; sinker
+       idle <= 20 nA; precharge of VDC toward the cell
+     - locked row rampup (benches/rampup.sp, every corner at 2.7 V); blk_div; sinker_idle
+     - open: rampup is a whole-driver run outside CI (signoff/pending). sinker_idle met in CI
+   * - R2
+     - decision latency lets one extra packet through
+     - high
+     - decision flop at the end of the transfer, resynchronised half a period later, gates the
+       next transfer
+     - tests/ctrl_r2_tb.sv; ctrl_bench (tests/ctrl_tb.sv); planted fault logic_decision_edge;
+       ripple and regulation rows
+     - met in logic (ctrl_r2_tb, ctrl_bench 0 failures, fault caught, CI); regulation_1v5 and
+       regulation_2v4, ripple in CI
+   * - R3
+     - top-plate switches have no fixed higher terminal
+     - high
+     - max-selector n-wells and off-levels; min-selector p-wells
+     - blk_pump_step; stress (well and junction forward bias, junction_fwd)
+     - block bench in CI; stress is outside CI (signoff/pending)
+   * - R4
+     - flying caps reverse; drivers across them collapse
+     - high
+     - floating drivers on bootstrap rails; no 2x/3x transfer into a low VDC (F1)
+     - blk_pump_start (row pump_start); startup; stress
+     - see F1
+   * - R5
+     - the sinker fights the loop and cannot stop at 0.9 V
+     - high
+     - built-in detector threshold, SR latch cleared by the stop comparison, coarse and fine sink
+     - blk_sink, blk_sink_steps, sinker_idle; rampdown
+     - sinker_idle met in CI; rampdown outside CI (signoff/pending)
+   * - R6
+     - logic-rail extremes: random latch states, kicks above 1.98 V
+     - high
+     - vlogic_ok forces the safe state; reset = !en or !vlogic_ok; cascoded ls_up input; ls_down
+       through kit buffers
+     - blk_vok_ramp (vok_margin); startup_late, startup_early; rating_core
+     - vok_margin in CI; the whole-driver start-ups and rating_core outside CI; the kit cells
+       on a 1.98 V rail overshoot it by a few mV (signoff/pending)
+   * - R7
+     - a bootstrap refresh diode over its rating
+     - medium
+     - replaced: the refreshes use MOS switches (F4) where built; rating_diode for any diode left
+     - stress (diode_margin_v)
+     - outside CI (signoff/pending)
+   * - R8
+     - offset budget from the per-device mismatch figure
+     - medium
+     - pairs sized from pair figures; sigma(Vos) budget 3 mV
+     - cmp_offset (8 fixed-seed samples); regulation_0v3_mismatch
+     - cmp_offset in CI; regulation_0v3_mismatch outside CI (signoff/pending)
+   * - R9
+     - dead time from delay cells, driver skew
+     - high
+     - break-before-make by handshake on acknowledgements sensed after the level shifters
+     - ctrl_bench; pump_nonoverlap (blk_pump gap_min_ns)
+     - met in CI
+   * - R10
+     - CI time
+     - low
+     - controller co-simulated in the whole-driver decks (d_cosim, Icarus); ls_up with 13 MOS;
+       one solver setting; bench times recorded
+     - README bench table; points_per_period printed by the regulation benches
+     - open: a 1.15 ms whole-driver run takes 13 to 19 minutes on one thread (target 3), so
+       CI runs reg_1v5 and reg_2v4 only; the pump core's control logic sets most of the time
+       points (profile in doc/failures.md)
+   * - S1
+     - reservoir MIM over its 5 V range
+     - high
+     - two series banks, midpoint held at VDC/2 by the divider
+     - rating_mim (stress)
+     - outside CI (signoff/pending)
+   * - S2
+     - precharge to the cell overshoots the bottom of 2x
+     - high
+     - precharge only while 2x or 3x is wanted, VDC below 0.7 VBAT (vhi) and below target;
+       stops at once (not at a clock) when vhi or the regulation comparator rises
+     - step0v9_peak, step0v9_settle; ctrl_bench models the precharge
+     - logic in CI; step0v9 outside CI (signoff/pending)
+   * - S3
+     - DC or 500 Hz passes the bridge rows
+     - high
+     - regulation benches print the mean and each half's mean
+     - polarity_* rows at 1.5 and 2.4 V
+     - in CI at every corner (reg_1v5, reg_2v4)
+   * - S4
+     - safe state released before the level shifters work
+     - high
+     - vlogic_ok trips above the lowest rail at which ls_up resolves
+     - vok_margin (blk_vok_ramp); startup_late
+     - vok_margin in CI; startup_late outside CI
+   * - S5
+     - controller sealed in one channel
+     - medium
+     - ctrl_clk shared, ctrl_ch per channel; the co-simulation generator takes --channels N
+     - tests/test_ctrl_cosim.py (a second channel joins the one Icarus instance)
+     - met (pytest in CI)
+   * - F1
+     - start-up runs 3x transfers into reversed flying capacitors
+     - high
+     - the mode stays 1x until vhi (VDC above 0.7 VBAT, a comparator on the divider's midpoint
+       against a ladder tap); a step from 1x into 3x takes 7 periods of 2x first; precharge
+       until vhi
+     - ctrl_bench (model of vhi, the 2x detour and the precharge); blk_pump_start (pump_start);
+       stress and stress_1v5 (pump_vmin, junction_fwd)
+     - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start and the stress rows: see
+       signoff/pending
+   * - F2
+     - the limit cycle at VREF 0.3 V is wider than the ramp-down band at fast
+     - high
+     - regulation comparator with a smaller hysteresis (wh=0.7: 14.0 mV at 0.3 V, fast, against
+       29.7 mV); rampdown records 1.05 ms after the step and takes the last entry into the band
+     - blk_cmp (hysteresis_mv_0v3); rampdown
+     - blk_cmp in CI; rampdown outside CI (signoff/pending)
+   * - F3
+     - a 2x entry below VBAT overstresses XPsa1's gate and XCma
+     - high
+     - as F1; blk_pump probes every device on a flying-capacitor top
+     - stress_1v5 (start at 1.5 V, every entry); blk_pump vtop figures
+     - see signoff/pending
+   * - F4
+     - forward-biased p+/n-well diodes are substrate PNP emitters
+     - high
+     - MOS switches for the precharge, the window clamps and the bridge's bootstrap refresh
+     - junction_fwd (stress); blk_pump and blk_hbridge print fwd_max_v
+     - see signoff/pending
+   * - L1
+     - reg_0v3's window depends on where the limit cycles fall
+     - medium
+     - the regulation mean is taken over whole limit cycles (first to last upward crossing of
+       the window's mean)
+     - benches/reg.inc
+     - built; reg_0v3 outside CI
+   * - L2
+     - MIM plate order differs between cells
+     - low
+     - first terminal (c0) the top plate everywhere, bottom plate on the node that tolerates it
+     - reading of every cell
+     - done in every cell that this revision carries
+   * - L3
+     - VBAT ideal, no on-chip decoupling
+     - medium
+     - the benches feed the cell through 4 Ohm and 2 nH; 100 pF of MIM decoupling in the macro
+     - reg_2v4 and reg_1v5 print vbat_bounce_mv
+     - in CI (figure printed, no row)
+   * - L4
+     - the transistor controller stepped over a pump edge (trtol 20)
+     - medium
+     - controller benches at trtol 7 with a 50 ns step bound (benches/opts_ctrl.inc); rst_n
+       released on the falling edge
+     - blk_ctrl, blk_ctrl_ch (ctrl_spice_*)
+     - first transfer at 46.0 us in blk_ctrl_ch at tt, as in Icarus (46 us)
+   * - L5
+     - stale comments in pump_core
+     - low
+     - rewritten with the core
+     - reading
+     - see pump_core
