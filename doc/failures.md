@@ -184,3 +184,74 @@ unless said otherwise). Newest last.
     was low, the node between the input and the open enable floated, and the input's edges
     kicked it and the midpoint above vlogic - Vt. Fix: the enable sits at the top of the stack,
     next to the output; the input's source is vss again (mid_max_v 1.43 V tt, 1.79 V fast).
+
+## pump_core without delay lines (a redesign not adopted in this revision)
+A rewrite of pump_core's control (refresh from the bottom gate, windows closed by replica-PMOS
+switch senses, acknowledgements from the senses, precharge PMOS in a selector well, no diodes)
+reached 3x again (C_eff 29.0 / 28.9 / 28.7 pF slow / tt / fast in blk_pump) but missed the
+junction and precharge items below and cost 20 to 36 % more time points per period than before
+(1420-1564 against 1134-1211 of its first form, blk_pump at tt): the core in cells/ is still the
+one with delay lines. Its failures are kept here for the next attempt.
+
+33. **pump_core without delay lines: 3x weakened, gate and junction limits missed** (blk_pump at tt,
+    schematic after the control rewrite: ceff_3x_pf 19.7 against 28.7 before, vtop_max_v 5.37 V
+    at the start of a 3x transfer, vmin_node_v -0.70 V at the first 1x transfer, fwd_max_v
+    1.08 V in 2x, vdcsw_p1_vgs_v 1.43 V against 0.95 V, vboot_max_v 3.66 V; blk_pump_start at
+    slow, tt, fast finishes, but in its 3x cycles VDC stays at VBAT, rise_min_mv -0.002 at fast).
+    The rewrite replaced the refresh delay (pc_dly) by "top commanded and bottom gate seen high",
+    the 25 ns edge windows (pc_win) by windows closed by the switches' sensed state, the window
+    clamp diodes by resistive dividers, the precharge diode by a PMOS in a selector well, and the
+    RC acknowledgements by replica-PMOS senses. Cause not found yet; first suspects: par or
+    t_abb not fully on in 3x (C_eff near one unit pair), the set windows of t_abb/t_bvdc closing
+    before their latches flip at the lift, and the vdc switches' gates left at the old level
+    when the top falls (the turn-off window now ends as soon as the sense reads off). Open.
+34. **3x C_eff 19.7 pF and ack2 held high: the switch senses never read "off"** (blk_pump, tt,
+    schematic of entry 33; node waveforms of a 3x-only run: in every phase 1 the sense node of
+    t_bvdc and t_abb stayed at 1.54 V, its reader input at 2.14 V, bv_off and abb_off low). Cause:
+    the reader's 0.42/1 keeper (~23 uA, doc/tables) was as strong as the sense's 0.42/4
+    pull-down (~20 uA), so the node hung between the two; the reset window of t_bvdc stayed open
+    through phase 1 and its divider and turn-off PMOS held the switch gate at vbat while vdc stood
+    above it (|Vgs| 0.77 V), draining ~48 mV of vdc per period back into B1's top. Fix: keeper
+    0.42/4 (~5 uA); ceff_3x_pf 28.8 at tt (vdcsw_p1_vgs_v 0.87 V, was 1.43 V), 29.0 at slow, but
+    27.9 at fast: there the gate of t_bvdc, left floating at mcb ~ vdc when the window closes
+    (vdc - vbat inside the selectors' threshold), followed B1's top down through the switch
+    overlap (|Vgs| 0.74 V, above the fast threshold). Fix: a 0.1 pF MIM from that gate to vdc;
+    ceff_3x_pf 28.7 and vdcsw_p1_vgs_v 0.64 V at fast.
+35. **Phase-1 and 1x edges drive pump nodes below ground and selector wells forward** (blk_pump,
+    tt, after entry 34: vmin_node_v -0.75 V, fwd_max_v 1.03 V). Causes seen in the waveforms:
+    (a) a 1x transfer from a low vdc pulls B's bottom to -0.7 V: the top path (20 um PMOS and
+    the NMOS pair, ~0.25 kOhm) against the 6 um bottom NMOS (~0.4 kOhm) sets bb = -I R_b;
+    (b) a 2x or 3x transfer into vdc below vbat leaves the units reversed, and phase 1 grounds the
+    bottoms before the tops are tied (the refresh waits for the bottom gate), so the tops and la,
+    lb fall to -0.75 V; (c) at every lift (t_abot on) the tops jump by vbat in a few ns and the
+    cross-coupled well selectors (m_av, m_pa, m_bv, m_pb, w_*) lag by up to 1 V: both inputs of a
+    selector rise together, so only the junction can lift the well. Open (see the pump_core notes).
+36. **Precharge switch left on after its window at the slow corner** (blk_pump_start, slow,
+    controller-like sequence: VDC passes 0.7 VBAT at 64.6 us, then the 3x cycles stall at
+    2.95-2.98 V, rise_min_mv 1.9). Cause: the off-level of XMpre's gate is vbat through a PMOS
+    gated by vdc, which conducts only while vdc < vbat - |vth|; the controller stops the
+    precharge at 0.7 VBAT, 0.81 V under a 2.7 V cell, inside the |vth| of 1.12 V at slow, so the
+    gate stays near vss and the switch ties vdc to the cell. (The old 0.36 mA switch filled to
+    vbat before stopping and hid it.) Open: the off-level needs a vdc-against-vbat decision with
+    no dead zone. Seen in the node record of that run: g_pre at 0.05-0.43 V from 64 us to the end,
+    the switch carrying 10-17 uA from vdc back toward the cell.
+
+## whole driver with the co-simulated controller
+37. **"time reversal in Icarus Shim VPI" voided a reg_1v5 run at slow** (reg_1v5, slow, the first
+    co-simulated runs: the run finished, but ngspice's log carried "Error: time reversal
+    (3.1014499e-05->3.101353423e-05)", which voids a sign-off run; tt and fast were clean).
+    Cause: ngspice rejected an analog step after the Icarus side had advanced into it; the shim
+    reports any step back longer than one tick, and the kit's functional models declare a 1 ps
+    precision, so the tick was 1 ps against a 0.96 ns step back. Fix: the co-simulation is
+    compiled from a build copy of the kit's models at 1 ns precision (their delays stay 1 ns a
+    cell), so the tick is 1 ns (Makefile, scripts/ctrl_cosim.py).
+38. **Where the whole driver's time points go** (profile run, tt, reg_1v5 deck from 60 to 90 us
+    with every node saved, schematic; not committed: 2891 points in three periods, 2459 of them
+    under 1 ns). For each step, the node with the largest change of slope against its tolerance
+    was counted: pump_core's control nodes set 1570 of the short steps (edge windows rw_av and
+    set_av, the latches of c_top and par, the refresh delays, the bottoms ab and bb), the two
+    ls_down of ack1 and ack2 about 360 (their slow first stage, the hold-down node and the kit
+    buffer), the ls_up about 120 and the controller's output buffers about 100. A reg_1v5 run
+    takes 396 accepted points per pump period (13 to 19 minutes for 1.15 ms on one thread);
+    the startup deck's precharge phase 760 (startup at tt did not finish in 30 minutes).
+    Open: the budget is 250 points per period and 3 minutes a run (signoff/pending).
