@@ -65,13 +65,19 @@ X09 hsp lsp hsn lsn op09 on09 vdc09 vbat 0 hbridge
 Clc09 op09 on09 10p
 Rlc09 op09 on09 10meg
 
-.tran 100n 2.05m
-.options maxstep=2u
-.save v(op75) v(on75) v(op45) v(on45) v(op09) v(on09) v(vdc75) v(vdc45) v(vdc09) v(hsp) v(hsn)
-+ v(x75.gp) v(x75.btp) v(x75.gn) v(x75.btn) v(x09.gp) v(x09.gn)
-+ v(x75.qp) v(x75.qbp) v(x75.csp) v(x75.crp) v(x75.qn) v(x75.qbn) v(x75.csn) v(x75.crn)
-+ v(x09.qp) v(x09.qbp) v(x09.csp) v(x09.crp) v(x75.spp) v(x75.rpp)
+.tran 100n 2.05m 0 1u
+* maximum step 1 us, as the whole-driver decks: between edges the bridge
+* should cost ~10 points per 10 us
+.save v(op75) v(on75) v(op45) v(on45) v(op09) v(on09) v(vdc75) v(vdc45) v(vdc09) v(hsp) v(hsn) v(vbat)
++ v(x75.xlp.g) v(x75.xlp.bt) v(x75.xln.g) v(x75.xln.bt) v(x09.xlp.g) v(x09.xln.g)
++ v(x09.xlp.bt) v(x09.xln.bt)
 + i(Vd75) i(Vd45) i(Vd09) i(Vbat)
++ @m.x75.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x09.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id]
+* nodes read by the junction and rating figures
++ v(x75.xlp.q) v(x75.xlp.qb) v(x75.xlp.xg) v(x75.xlp.gr) v(x75.xlp.df) v(x75.xlp.css) v(x75.xlp.csr) v(x75.xlp.csf) v(x75.xlp.sp) v(x75.xlp.rp)
++ v(x75.xln.q) v(x75.xln.qb) v(x75.xln.xg) v(x75.xln.gr) v(x75.xln.df) v(x75.xln.css) v(x75.xln.csr) v(x75.xln.csf) v(x75.xln.sp) v(x75.xln.rp)
++ v(x09.xlp.q) v(x09.xlp.qb) v(x09.xlp.xg) v(x09.xlp.gr) v(x09.xlp.df) v(x09.xlp.css) v(x09.xlp.csr) v(x09.xlp.csf)
++ v(x09.xln.q) v(x09.xln.qb) v(x09.xln.xg) v(x09.xln.gr) v(x09.xln.df) v(x09.xln.css) v(x09.xln.csr) v(x09.xln.csf)
 
 * RMS of outp - outn over the second period, against the mean vdc there
 .meas tran rms75 rms par('v(op75)-v(on75)') from={t1} to={t1+tp}
@@ -85,56 +91,84 @@ Rlc09 op09 on09 10meg
 .meas tran rms_err_pct_0v9 param='(rms09/vdcm09-1)*100'
 * high-side gate drive (gate - out) just after turn-on and just before
 * turn-off of phase A (P leg) and phase C (N leg) at 7.5 V; droop between
-.meas tran vgsp_on find par('v(x75.gp)-v(op75)') at={t1+40u}
-.meas tran vgsp_off find par('v(x75.gp)-v(op75)') at={t1+499u}
-.meas tran vgsn_on find par('v(x75.gn)-v(on75)') at={t1+540u}
-.meas tran vgsn_off find par('v(x75.gn)-v(on75)') at={t1+999u}
+.meas tran vgsp_on find par('v(x75.xlp.g)-v(op75)') at={t1+40u}
+.meas tran vgsp_off find par('v(x75.xlp.g)-v(op75)') at={t1+499u}
+.meas tran vgsn_on find par('v(x75.xln.g)-v(on75)') at={t1+540u}
+.meas tran vgsn_off find par('v(x75.xln.g)-v(on75)') at={t1+999u}
 .meas tran vgs_hs_on_v param='min(vgsp_on,vgsn_on)'
 .meas tran vgs_hs_end_v param='min(vgsp_off,vgsn_off)'
 .meas tran droop_p_mv param='(vgsp_on-vgsp_off)*1000'
 .meas tran droop_n_mv param='(vgsn_on-vgsn_off)*1000'
 * lowest high-side gate drive at 0.9 V (phase A and C)
-.meas tran vgsp09 find par('v(x09.gp)-v(op09)') at={t1+499u}
-.meas tran vgsn09 find par('v(x09.gn)-v(on09)') at={t1+999u}
+.meas tran vgsp09 find par('v(x09.xlp.g)-v(op09)') at={t1+499u}
+.meas tran vgsn09 find par('v(x09.xln.g)-v(on09)') at={t1+999u}
 .meas tran vgs_hs_0v9_v param='min(vgsp09,vgsn09)'
+* bootstrap (bt - out) with the low side on, just before the high side
+* turns on: the refresh gives the full vbat
+.meas tran btp75 find par('v(x75.xlp.bt)-v(op75)') at={t1+29u}
+.meas tran btp09 find par('v(x09.xlp.bt)-v(op09)') at={t1+29u}
+.meas tran boot_min_v param='min(btp75,btp09)'
 * turn-on: out reaching half of vdc after hs rose (hs at half vbat), 7.5 V
 .meas tran thsp when v(hsp)={vdd/2} rise=2
 .meas tran topp when v(op75)=3.75 rise=2
 .meas tran thsn when v(hsn)={vdd/2} rise=2
 .meas tran tonn when v(on75)=3.75 rise=2
 .meas tran t_on_ns param='max(topp-thsp,tonn-thsn)*1e9'
-* set and reset pulse widths (P leg, 7.5 V copy, second period)
-.meas tran tsp1 when v(x75.spp)={vdd/2} rise=2
-.meas tran tsp2 when v(x75.spp)={vdd/2} fall=2
-.meas tran trp1 when v(x75.rpp)={vdd/2} rise=2
-.meas tran trp2 when v(x75.rpp)={vdd/2} fall=2
-.meas tran set_pulse_us param='(tsp2-tsp1)*1e6'
-.meas tran reset_pulse_us param='(trp2-trp1)*1e6'
-* ratings at 7.5 V, from the start: highest bootstrap node, largest drain to
-* source (= drain to body: p-well on the source) of the four cascodes, their
-* largest gate to source, and the lowest latch node against out
-.meas tran btp_max max v(x75.btp) from={t0} to={t1+tp}
-.meas tran btn_max max v(x75.btn) from={t0} to={t1+tp}
+* turn-off: high-side gate within 0.5 V of out after hs fell, 7.5 V, P leg
+.meas tran thfp when v(hsp)={vdd/2} fall=2
+.meas tran tgfp when par('v(x75.xlp.g)-v(op75)')=0.5 fall=2
+.meas tran t_off_ns param='(tgfp-thfp)*1e9'
+* refresh charge: what the refresh switch of the P leg passes from vbat into
+* its bootstrap over one low-side-on interval of the first period (lsp on
+* from 510 us to 1020 us into the period), 7.5 V and 0.9 V copies
+.meas tran qr75 integ @m.x75.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t0+505u} to={t0+1015u}
+.meas tran qr09 integ @m.x09.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t0+505u} to={t0+1015u}
+.meas tran q_refresh_pc param='max(abs(qr75),abs(qr09))*1e12'
+* the same switch while the high side is on (phase A): its leakage, which
+* the bootstrap pays, 7.5 V copy
+.meas tran qrl75 integ @m.x75.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t1+40u} to={t1+500u}
+.meas tran q_refresh_leak_pc param='abs(qrl75)*1e12'
+* largest forward bias of any junction of the four legs at 7.5 V and 0.9 V:
+*   a: n+ of the floating NMOS (q, qb, xg, g) in the p-well on out
+*   b: p+ of the floating PMOS (q, qb, xg, g, gr) and the refresh switch's
+*      vbat side in the n-well on bt
+*   c: Pc's drain in its n-well (gr); the cascode drains (qb, q, df) in their
+*      p-wells (css, csr, csf); the p-well (out) to the deep n-well (vdc);
+*      the low-side drain (out) in the substrate
+* (well to substrate junctions sit at >= 0 by construction)
+.meas tran fwp75a max par('max(max(v(op75)-v(x75.xlp.q),v(op75)-v(x75.xlp.qb)),max(v(op75)-v(x75.xlp.xg),v(op75)-v(x75.xlp.g)))') from={t0} to={t1+tp}
+.meas tran fwp75b max par('max(max(max(v(x75.xlp.q)-v(x75.xlp.bt),v(x75.xlp.qb)-v(x75.xlp.bt)),max(v(x75.xlp.xg)-v(x75.xlp.bt),v(x75.xlp.g)-v(x75.xlp.bt))),max(v(x75.xlp.gr)-v(x75.xlp.bt),v(vbat)-v(x75.xlp.bt)))') from={t0} to={t1+tp}
+.meas tran fwp75c max par('max(max(max(v(x75.xlp.df)-v(x75.xlp.gr),v(x75.xlp.css)-v(x75.xlp.qb)),max(v(x75.xlp.csr)-v(x75.xlp.q),v(x75.xlp.csf)-v(x75.xlp.df))),max(v(op75)-v(vdc75),-v(op75)))') from={t0} to={t1+tp}
+.meas tran fwn75a max par('max(max(v(on75)-v(x75.xln.q),v(on75)-v(x75.xln.qb)),max(v(on75)-v(x75.xln.xg),v(on75)-v(x75.xln.g)))') from={t0} to={t1+tp}
+.meas tran fwn75b max par('max(max(max(v(x75.xln.q)-v(x75.xln.bt),v(x75.xln.qb)-v(x75.xln.bt)),max(v(x75.xln.xg)-v(x75.xln.bt),v(x75.xln.g)-v(x75.xln.bt))),max(v(x75.xln.gr)-v(x75.xln.bt),v(vbat)-v(x75.xln.bt)))') from={t0} to={t1+tp}
+.meas tran fwn75c max par('max(max(max(v(x75.xln.df)-v(x75.xln.gr),v(x75.xln.css)-v(x75.xln.qb)),max(v(x75.xln.csr)-v(x75.xln.q),v(x75.xln.csf)-v(x75.xln.df))),max(v(on75)-v(vdc75),-v(on75)))') from={t0} to={t1+tp}
+.meas tran fwp09a max par('max(max(v(op09)-v(x09.xlp.q),v(op09)-v(x09.xlp.qb)),max(v(op09)-v(x09.xlp.xg),v(op09)-v(x09.xlp.g)))') from={t0} to={t1+tp}
+.meas tran fwp09b max par('max(max(max(v(x09.xlp.q)-v(x09.xlp.bt),v(x09.xlp.qb)-v(x09.xlp.bt)),max(v(x09.xlp.xg)-v(x09.xlp.bt),v(x09.xlp.g)-v(x09.xlp.bt))),max(v(x09.xlp.gr)-v(x09.xlp.bt),v(vbat)-v(x09.xlp.bt)))') from={t0} to={t1+tp}
+.meas tran fwp09c max par('max(max(max(v(x09.xlp.df)-v(x09.xlp.gr),v(x09.xlp.css)-v(x09.xlp.qb)),max(v(x09.xlp.csr)-v(x09.xlp.q),v(x09.xlp.csf)-v(x09.xlp.df))),max(v(op09)-v(vdc09),-v(op09)))') from={t0} to={t1+tp}
+.meas tran fwn09a max par('max(max(v(on09)-v(x09.xln.q),v(on09)-v(x09.xln.qb)),max(v(on09)-v(x09.xln.xg),v(on09)-v(x09.xln.g)))') from={t0} to={t1+tp}
+.meas tran fwn09b max par('max(max(max(v(x09.xln.q)-v(x09.xln.bt),v(x09.xln.qb)-v(x09.xln.bt)),max(v(x09.xln.xg)-v(x09.xln.bt),v(x09.xln.g)-v(x09.xln.bt))),max(v(x09.xln.gr)-v(x09.xln.bt),v(vbat)-v(x09.xln.bt)))') from={t0} to={t1+tp}
+.meas tran fwn09c max par('max(max(max(v(x09.xln.df)-v(x09.xln.gr),v(x09.xln.css)-v(x09.xln.qb)),max(v(x09.xln.csr)-v(x09.xln.q),v(x09.xln.csf)-v(x09.xln.df))),max(v(on09)-v(vdc09),-v(on09)))') from={t0} to={t1+tp}
+.meas tran fwd_max_v param='max(max(max(max(fwp75a,fwp75b),max(fwp75c,fwn75a)),max(max(fwn75b,fwn75c),max(fwp09a,fwp09b))),max(max(fwp09c,fwn09a),max(fwn09b,fwn09c)))'
+* ratings at 7.5 V (read at fast, vbat 3.3 V). Only the devices that span
+* the floating and the vbat domains, or the switches, can see more than
+* vbat; the others lie inside one domain (|V| <= bt - out or vbat).
+*   vds: |Vds| and |Vdb| of the high and low side (vdc - out, out), the three
+*        cascodes (body = source), the refresh switch (bt - vbat; body bt),
+*        Pc (gr - df; body gr) and Pu (bt - gr)
+*   vgs: |Vgs| and |Vgb| of the high side (g - out), the floating domain
+*        (bt - out), the refresh switch (gr against the higher of bt and
+*        vbat, and against its body bt), Pc (out against the higher of gr and
+*        df, and against its body gr), the cascodes (vbat against the lower
+*        of drain and source) and the pulse switches (sp, rp against vss)
+.meas tran vdsp75 max par('max(max(max(abs(v(vdc75)-v(op75)),abs(v(op75))),max(abs(v(x75.xlp.q)-v(x75.xlp.csr)),abs(v(x75.xlp.qb)-v(x75.xlp.css)))),max(max(abs(v(x75.xlp.df)-v(x75.xlp.csf)),abs(v(x75.xlp.bt)-v(vbat))),max(abs(v(x75.xlp.gr)-v(x75.xlp.df)),abs(v(x75.xlp.bt)-v(x75.xlp.gr)))))') from={t0} to={t1+tp}
+.meas tran vgsp75 max par('max(max(max(max(abs(v(x75.xlp.g)-v(op75)),abs(v(x75.xlp.bt)-v(op75))),max(abs(v(x75.xlp.gr)-max(v(x75.xlp.bt),v(vbat))),abs(v(x75.xlp.gr)-v(x75.xlp.bt)))),max(max(abs(v(op75)-max(v(x75.xlp.gr),v(x75.xlp.df))),abs(v(op75)-v(x75.xlp.gr))),max(abs(v(vbat)-min(v(x75.xlp.q),v(x75.xlp.csr))),abs(v(vbat)-min(v(x75.xlp.qb),v(x75.xlp.css)))))),max(max(abs(v(vbat)-min(v(x75.xlp.df),v(x75.xlp.csf))),abs(v(x75.xlp.sp))),abs(v(x75.xlp.rp))))') from={t0} to={t1+tp}
+.meas tran vdsn75 max par('max(max(max(abs(v(vdc75)-v(on75)),abs(v(on75))),max(abs(v(x75.xln.q)-v(x75.xln.csr)),abs(v(x75.xln.qb)-v(x75.xln.css)))),max(max(abs(v(x75.xln.df)-v(x75.xln.csf)),abs(v(x75.xln.bt)-v(vbat))),max(abs(v(x75.xln.gr)-v(x75.xln.df)),abs(v(x75.xln.bt)-v(x75.xln.gr)))))') from={t0} to={t1+tp}
+.meas tran vgsn75 max par('max(max(max(max(abs(v(x75.xln.g)-v(on75)),abs(v(x75.xln.bt)-v(on75))),max(abs(v(x75.xln.gr)-max(v(x75.xln.bt),v(vbat))),abs(v(x75.xln.gr)-v(x75.xln.bt)))),max(max(abs(v(on75)-max(v(x75.xln.gr),v(x75.xln.df))),abs(v(on75)-v(x75.xln.gr))),max(abs(v(vbat)-min(v(x75.xln.q),v(x75.xln.csr))),abs(v(vbat)-min(v(x75.xln.qb),v(x75.xln.css)))))),max(max(abs(v(vbat)-min(v(x75.xln.df),v(x75.xln.csf))),abs(v(x75.xln.sp))),abs(v(x75.xln.rp))))') from={t0} to={t1+tp}
+.meas tran vds_max_v param='max(vdsp75,vdsn75)'
+.meas tran vgs_max_v param='max(vgsp75,vgsn75)'
+.meas tran btp_max max v(x75.xlp.bt) from={t0} to={t1+tp}
+.meas tran btn_max max v(x75.xln.bt) from={t0} to={t1+tp}
 .meas tran bt_max_v param='max(btp_max,btn_max)'
-.meas tran vcsp max par('v(x75.qbp)-v(x75.csp)') from={t0} to={t1+tp}
-.meas tran vcrp max par('v(x75.qp)-v(x75.crp)') from={t0} to={t1+tp}
-.meas tran vcsn max par('v(x75.qbn)-v(x75.csn)') from={t0} to={t1+tp}
-.meas tran vcrn max par('v(x75.qn)-v(x75.crn)') from={t0} to={t1+tp}
-.meas tran casc_vds_max_v param='max(max(vcsp,vcrp),max(vcsn,vcrn))'
-.meas tran gcsp max par('v(vbat)-v(x75.csp)') from={t0} to={t1+tp}
-.meas tran gcrp max par('v(vbat)-v(x75.crp)') from={t0} to={t1+tp}
-.meas tran casc_vgs_max_v param='max(gcsp,gcrp)'
-* a cascode's drain (n+) under its p-well (source) forward-biases: lowest
-* drain - source, 7.5 V and 0.9 V copies (P leg)
-.meas tran fcsp min par('v(x75.qbp)-v(x75.csp)') from={t0} to={t1+tp}
-.meas tran fcrp min par('v(x75.qp)-v(x75.crp)') from={t0} to={t1+tp}
-.meas tran fcsp9 min par('v(x09.qbp)-v(x09.csp)') from={t0} to={t1+tp}
-.meas tran fcrp9 min par('v(x09.qp)-v(x09.crp)') from={t0} to={t1+tp}
-.meas tran casc_drain_min_v param='min(min(fcsp,fcrp),min(fcsp9,fcrp9))'
-.meas tran uqp min par('v(x75.qp)-v(op75)') from={t0} to={t1+tp}
-.meas tran uqbp min par('v(x75.qbp)-v(op75)') from={t0} to={t1+tp}
-.meas tran ugp min par('v(x75.gp)-v(op75)') from={t0} to={t1+tp}
-.meas tran float_under_out_v param='min(min(uqp,uqbp),ugp)'
 * charge per period from each vdc source and from vbat (all three bridges)
 .meas tran q75 integ i(Vd75) from={t1} to={t1+tp}
 .meas tran q45 integ i(Vd45) from={t1} to={t1+tp}

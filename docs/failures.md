@@ -155,3 +155,32 @@ unless said otherwise). Newest last.
     well selector follows them below the substrate. Open (pending row pump_start). The
     whole-driver start-up precharges VDC toward VBAT before 3x transfers; whether it avoids this
     state is not shown yet (startup does not finish inside CI's cap).
+29. **The held output dipped below vss when the other leg's low side turned on** (blk_hbridge,
+    tt, first cut of the MOS-refresh bridge: outn at -0.39 V when outp fell from 7.5 V, and
+    ngspice stopped with "timestep too small" at the reset cascode's source of the N leg). Cause:
+    the 10 pF electrode discharges through the low side that turns on and, in series, through
+    the low side of the other leg that holds it; two equal W=4 switches split vdc between them.
+    The earlier bridge had the same dip unmeasured. Fix: a weak low side (W=0.42 L=1) discharges
+    the electrode; the strong one (W=4) comes on once out is low (handshake on out through an
+    NMOS with its gate on vbat) and then latches on while ls is on. A first form without the
+    latch released the holder as soon as the other leg's high side lifted out (outp crossed
+    3.75 V during phase C); a form that took the other leg's line as memory had no unique
+    operating point (singular matrix at power-up in the safe state).
+30. **The kit's pw2nd diode on a cascode's deep n-well collapsed the time step** (blk_hbridge,
+    tt, same run: trouble at x75.xln.csr, forward bias ~0.15 V; with plain capacitors in its
+    place the run went through). Fix: the deep n-well to substrate junction of each cascode is
+    carried as extra drain area of the NMOS that drives its source (MOS junction model), as the
+    earlier bridge did.
+31. **A cascode's drain junction conducted when its source rose** (blk_hbridge, tt: 1.04 V
+    forward at lsp off, refresh cascode with its source and p-well on l1, the low side's first
+    inverter). When ls went off l1 rose to vbat under a drain left at 0. Fix: the refresh
+    cascode gets its own switch to vss (gate lg), so its source only floats up through the
+    cascode itself.
+32. **The reset pulse drove q 0.7 V under out** (blk_hbridge, tt, reset at 7.5 V: the latch
+    node's n+ in the p-well on out conducted). The pull-down (switch W=0.42 L=1) took q down
+    before the weak latch PMOS raised qb to turn the holding NMOS on. Fix so far: pulse switches
+    L=2 (0.44 V left at 7.5 V); open, see the bench's fwd_max_v.
+33. **The refresh gate stays above bt while out falls** (blk_hbridge, tt: 0.58 V forward,
+    p+ in the n-well of bt, 0.46 us after lsp on at 7.5 V). gr holds bt on its own capacitance
+    through the break-before-make period; when out (and bt) fall over ~1 us through the weak
+    low side, gr is not pulled down as fast and its p+ junctions forward-bias into bt. Open.
