@@ -184,3 +184,8 @@ unless said otherwise). Newest last.
     p+ in the n-well of bt, 0.46 us after lsp on at 7.5 V). gr holds bt on its own capacitance
     through the break-before-make period; when out (and bt) fall over ~1 us through the weak
     low side, gr is not pulled down as fast and its p+ junctions forward-bias into bt. Open.
+34. **The high side never turns on at fast** (blk_hbridge, fast, after entry 32: gate drive 0 V,
+    RMS error -98 %, bt never above 3.3 V). The set pulse does not flip the latch at fast: the
+    RC pulse is shortest there (res and cap low, tau ~10 ns) and the L=2 pulse switch is
+    weakest against the latch PMOS at 125 C. Open: the pulse switch strength and the latch
+    PMOS need re-sizing across corners (and entry 32's undershoot solved otherwise).
