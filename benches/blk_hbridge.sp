@@ -74,10 +74,10 @@ Rlc09 op09 on09 10meg
 + i(Vd75) i(Vd45) i(Vd09) i(Vbat)
 + @m.x75.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x09.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id]
 * nodes read by the junction and rating figures
-+ v(x75.xlp.q) v(x75.xlp.qb) v(x75.xlp.xg) v(x75.xlp.gr) v(x75.xlp.df) v(x75.xlp.css) v(x75.xlp.csr) v(x75.xlp.csf) v(x75.xlp.sp) v(x75.xlp.rp)
-+ v(x75.xln.q) v(x75.xln.qb) v(x75.xln.xg) v(x75.xln.gr) v(x75.xln.df) v(x75.xln.css) v(x75.xln.csr) v(x75.xln.csf) v(x75.xln.sp) v(x75.xln.rp)
-+ v(x09.xlp.q) v(x09.xlp.qb) v(x09.xlp.xg) v(x09.xlp.gr) v(x09.xlp.df) v(x09.xlp.css) v(x09.xlp.csr) v(x09.xlp.csf)
-+ v(x09.xln.q) v(x09.xln.qb) v(x09.xln.xg) v(x09.xln.gr) v(x09.xln.df) v(x09.xln.css) v(x09.xln.csr) v(x09.xln.csf)
++ v(x75.xlp.q) v(x75.xlp.qb) v(x75.xlp.xg) v(x75.xlp.gr) v(x75.xlp.sb) v(x75.xlp.rb) v(x75.xlp.fb) v(x75.xlp.fbn) v(x75.xlp.css) v(x75.xlp.csr) v(x75.xlp.csf) v(x75.xlp.sg) v(x75.xlp.so)
++ v(x75.xln.q) v(x75.xln.qb) v(x75.xln.xg) v(x75.xln.gr) v(x75.xln.sb) v(x75.xln.rb) v(x75.xln.fb) v(x75.xln.fbn) v(x75.xln.css) v(x75.xln.csr) v(x75.xln.csf) v(x75.xln.sg) v(x75.xln.so)
++ v(x09.xlp.q) v(x09.xlp.qb) v(x09.xlp.xg) v(x09.xlp.gr) v(x09.xlp.sb) v(x09.xlp.rb) v(x09.xlp.fb) v(x09.xlp.fbn) v(x09.xlp.css) v(x09.xlp.csr) v(x09.xlp.csf) v(x09.xlp.sg) v(x09.xlp.so)
++ v(x09.xln.q) v(x09.xln.qb) v(x09.xln.xg) v(x09.xln.gr) v(x09.xln.sb) v(x09.xln.rb) v(x09.xln.fb) v(x09.xln.fbn) v(x09.xln.css) v(x09.xln.csr) v(x09.xln.csf) v(x09.xln.sg) v(x09.xln.so)
 
 * RMS of outp - outn over the second period, against the mean vdc there
 .meas tran rms75 rms par('v(op75)-v(on75)') from={t1} to={t1+tp}
@@ -118,52 +118,55 @@ Rlc09 op09 on09 10meg
 .meas tran thfp when v(hsp)={vdd/2} fall=2
 .meas tran tgfp when par('v(x75.xlp.g)-v(op75)')=0.5 fall=2
 .meas tran t_off_ns param='(tgfp-thfp)*1e9'
-* refresh charge: what the refresh switch of the P leg passes from vbat into
-* its bootstrap over one low-side-on interval of the first period (lsp on
-* from 510 us to 1020 us into the period), 7.5 V and 0.9 V copies
-.meas tran qr75 integ @m.x75.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t0+505u} to={t0+1015u}
-.meas tran qr09 integ @m.x09.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t0+505u} to={t0+1015u}
+* refresh charge: what the refresh switch of the P leg passes between vbat
+* and its bootstrap over one off interval of the first period (the refresh
+* starts once out has been discharged under ~1 V after hsp fell at 500 us
+* and ends as hsp rises at 1030 us), 7.5 V and 0.9 V copies
+.meas tran qr75 integ @m.x75.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t0+500u} to={t0+1025u}
+.meas tran qr09 integ @m.x09.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t0+500u} to={t0+1025u}
 .meas tran q_refresh_pc param='max(abs(qr75),abs(qr09))*1e12'
 * the same switch while the high side is on (phase A): its leakage, which
 * the bootstrap pays, 7.5 V copy
 .meas tran qrl75 integ @m.x75.xlp.xpr.msky130_fd_pr__pfet_g5v0d10v5[id] from={t1+40u} to={t1+500u}
 .meas tran q_refresh_leak_pc param='abs(qrl75)*1e12'
 * largest forward bias of any junction of the four legs at 7.5 V and 0.9 V:
-*   a: n+ of the floating NMOS (q, qb, xg, g) in the p-well on out
-*   b: p+ of the floating PMOS (q, qb, xg, g, gr) and the refresh switch's
-*      vbat side in the n-well on bt
-*   c: Pc's drain in its n-well (gr); the cascode drains (qb, q, df) in their
-*      p-wells (css, csr, csf); the p-well (out) to the deep n-well (vdc);
-*      the low-side drain (out) in the substrate
-* (well to substrate junctions sit at >= 0 by construction)
-.meas tran fwp75a max par('max(max(v(op75)-v(x75.xlp.q),v(op75)-v(x75.xlp.qb)),max(v(op75)-v(x75.xlp.xg),v(op75)-v(x75.xlp.g)))') from={t0} to={t1+tp}
-.meas tran fwp75b max par('max(max(max(v(x75.xlp.q)-v(x75.xlp.bt),v(x75.xlp.qb)-v(x75.xlp.bt)),max(v(x75.xlp.xg)-v(x75.xlp.bt),v(x75.xlp.g)-v(x75.xlp.bt))),max(v(x75.xlp.gr)-v(x75.xlp.bt),v(vbat)-v(x75.xlp.bt)))') from={t0} to={t1+tp}
-.meas tran fwp75c max par('max(max(max(v(x75.xlp.df)-v(x75.xlp.gr),v(x75.xlp.css)-v(x75.xlp.qb)),max(v(x75.xlp.csr)-v(x75.xlp.q),v(x75.xlp.csf)-v(x75.xlp.df))),max(v(op75)-v(vdc75),-v(op75)))') from={t0} to={t1+tp}
-.meas tran fwn75a max par('max(max(v(on75)-v(x75.xln.q),v(on75)-v(x75.xln.qb)),max(v(on75)-v(x75.xln.xg),v(on75)-v(x75.xln.g)))') from={t0} to={t1+tp}
-.meas tran fwn75b max par('max(max(max(v(x75.xln.q)-v(x75.xln.bt),v(x75.xln.qb)-v(x75.xln.bt)),max(v(x75.xln.xg)-v(x75.xln.bt),v(x75.xln.g)-v(x75.xln.bt))),max(v(x75.xln.gr)-v(x75.xln.bt),v(vbat)-v(x75.xln.bt)))') from={t0} to={t1+tp}
-.meas tran fwn75c max par('max(max(max(v(x75.xln.df)-v(x75.xln.gr),v(x75.xln.css)-v(x75.xln.qb)),max(v(x75.xln.csr)-v(x75.xln.q),v(x75.xln.csf)-v(x75.xln.df))),max(v(on75)-v(vdc75),-v(on75)))') from={t0} to={t1+tp}
-.meas tran fwp09a max par('max(max(v(op09)-v(x09.xlp.q),v(op09)-v(x09.xlp.qb)),max(v(op09)-v(x09.xlp.xg),v(op09)-v(x09.xlp.g)))') from={t0} to={t1+tp}
-.meas tran fwp09b max par('max(max(max(v(x09.xlp.q)-v(x09.xlp.bt),v(x09.xlp.qb)-v(x09.xlp.bt)),max(v(x09.xlp.xg)-v(x09.xlp.bt),v(x09.xlp.g)-v(x09.xlp.bt))),max(v(x09.xlp.gr)-v(x09.xlp.bt),v(vbat)-v(x09.xlp.bt)))') from={t0} to={t1+tp}
-.meas tran fwp09c max par('max(max(max(v(x09.xlp.df)-v(x09.xlp.gr),v(x09.xlp.css)-v(x09.xlp.qb)),max(v(x09.xlp.csr)-v(x09.xlp.q),v(x09.xlp.csf)-v(x09.xlp.df))),max(v(op09)-v(vdc09),-v(op09)))') from={t0} to={t1+tp}
-.meas tran fwn09a max par('max(max(v(on09)-v(x09.xln.q),v(on09)-v(x09.xln.qb)),max(v(on09)-v(x09.xln.xg),v(on09)-v(x09.xln.g)))') from={t0} to={t1+tp}
-.meas tran fwn09b max par('max(max(max(v(x09.xln.q)-v(x09.xln.bt),v(x09.xln.qb)-v(x09.xln.bt)),max(v(x09.xln.xg)-v(x09.xln.bt),v(x09.xln.g)-v(x09.xln.bt))),max(v(x09.xln.gr)-v(x09.xln.bt),v(vbat)-v(x09.xln.bt)))') from={t0} to={t1+tp}
-.meas tran fwn09c max par('max(max(max(v(x09.xln.df)-v(x09.xln.gr),v(x09.xln.css)-v(x09.xln.qb)),max(v(x09.xln.csr)-v(x09.xln.q),v(x09.xln.csf)-v(x09.xln.df))),max(v(on09)-v(vdc09),-v(on09)))') from={t0} to={t1+tp}
+*   a: n+ of the floating NMOS (q, qb, xg, g, gr, fbn) in the p-well on out
+*   b: p+ of the floating PMOS (q, qb, xg, g, gr, fbn and the input nodes
+*      sb, rb, fb, which carry only p+) and the refresh switch's vbat side
+*      in the n-well on bt
+*   c: the drains of the cascodes (sb, rb, fb) and of the gate sense NMOS
+*      (g) in their p-wells (css, csr, csf, sg); the p-well (out) to the deep
+*      n-well (vdc); n+ in the substrate: out (low side), sg, css, csr, csf
+*      (the deep n-wells of the cascodes and the gate sense NMOS) and so
+* (the n-wells on bt and vbat and the deep n-well on vdc sit at >= 0)
+.meas tran fwp75a max par('max(max(max(v(op75)-v(x75.xlp.q),v(op75)-v(x75.xlp.qb)),max(v(op75)-v(x75.xlp.xg),v(op75)-v(x75.xlp.g))),max(v(op75)-v(x75.xlp.gr),v(op75)-v(x75.xlp.fbn)))') from={t0} to={t1+tp}
+.meas tran fwp75b max par('max(max(max(max(v(x75.xlp.q)-v(x75.xlp.bt),v(x75.xlp.qb)-v(x75.xlp.bt)),max(v(x75.xlp.xg)-v(x75.xlp.bt),v(x75.xlp.g)-v(x75.xlp.bt))),max(max(v(x75.xlp.gr)-v(x75.xlp.bt),v(x75.xlp.fbn)-v(x75.xlp.bt)),max(v(x75.xlp.sb)-v(x75.xlp.bt),v(x75.xlp.rb)-v(x75.xlp.bt)))),max(v(x75.xlp.fb)-v(x75.xlp.bt),v(vbat)-v(x75.xlp.bt)))') from={t0} to={t1+tp}
+.meas tran fwp75c max par('max(max(max(max(v(x75.xlp.css)-v(x75.xlp.sb),v(x75.xlp.csr)-v(x75.xlp.rb)),max(v(x75.xlp.csf)-v(x75.xlp.fb),v(x75.xlp.sg)-v(x75.xlp.g))),max(max(-v(x75.xlp.sg),v(op75)-v(vdc75)),max(-v(op75),-v(x75.xlp.css)))),max(max(-v(x75.xlp.csr),-v(x75.xlp.csf)),-v(x75.xlp.so)))') from={t0} to={t1+tp}
+.meas tran fwn75a max par('max(max(max(v(on75)-v(x75.xln.q),v(on75)-v(x75.xln.qb)),max(v(on75)-v(x75.xln.xg),v(on75)-v(x75.xln.g))),max(v(on75)-v(x75.xln.gr),v(on75)-v(x75.xln.fbn)))') from={t0} to={t1+tp}
+.meas tran fwn75b max par('max(max(max(max(v(x75.xln.q)-v(x75.xln.bt),v(x75.xln.qb)-v(x75.xln.bt)),max(v(x75.xln.xg)-v(x75.xln.bt),v(x75.xln.g)-v(x75.xln.bt))),max(max(v(x75.xln.gr)-v(x75.xln.bt),v(x75.xln.fbn)-v(x75.xln.bt)),max(v(x75.xln.sb)-v(x75.xln.bt),v(x75.xln.rb)-v(x75.xln.bt)))),max(v(x75.xln.fb)-v(x75.xln.bt),v(vbat)-v(x75.xln.bt)))') from={t0} to={t1+tp}
+.meas tran fwn75c max par('max(max(max(max(v(x75.xln.css)-v(x75.xln.sb),v(x75.xln.csr)-v(x75.xln.rb)),max(v(x75.xln.csf)-v(x75.xln.fb),v(x75.xln.sg)-v(x75.xln.g))),max(max(-v(x75.xln.sg),v(on75)-v(vdc75)),max(-v(on75),-v(x75.xln.css)))),max(max(-v(x75.xln.csr),-v(x75.xln.csf)),-v(x75.xln.so)))') from={t0} to={t1+tp}
+.meas tran fwp09a max par('max(max(max(v(op09)-v(x09.xlp.q),v(op09)-v(x09.xlp.qb)),max(v(op09)-v(x09.xlp.xg),v(op09)-v(x09.xlp.g))),max(v(op09)-v(x09.xlp.gr),v(op09)-v(x09.xlp.fbn)))') from={t0} to={t1+tp}
+.meas tran fwp09b max par('max(max(max(max(v(x09.xlp.q)-v(x09.xlp.bt),v(x09.xlp.qb)-v(x09.xlp.bt)),max(v(x09.xlp.xg)-v(x09.xlp.bt),v(x09.xlp.g)-v(x09.xlp.bt))),max(max(v(x09.xlp.gr)-v(x09.xlp.bt),v(x09.xlp.fbn)-v(x09.xlp.bt)),max(v(x09.xlp.sb)-v(x09.xlp.bt),v(x09.xlp.rb)-v(x09.xlp.bt)))),max(v(x09.xlp.fb)-v(x09.xlp.bt),v(vbat)-v(x09.xlp.bt)))') from={t0} to={t1+tp}
+.meas tran fwp09c max par('max(max(max(max(v(x09.xlp.css)-v(x09.xlp.sb),v(x09.xlp.csr)-v(x09.xlp.rb)),max(v(x09.xlp.csf)-v(x09.xlp.fb),v(x09.xlp.sg)-v(x09.xlp.g))),max(max(-v(x09.xlp.sg),v(op09)-v(vdc09)),max(-v(op09),-v(x09.xlp.css)))),max(max(-v(x09.xlp.csr),-v(x09.xlp.csf)),-v(x09.xlp.so)))') from={t0} to={t1+tp}
+.meas tran fwn09a max par('max(max(max(v(on09)-v(x09.xln.q),v(on09)-v(x09.xln.qb)),max(v(on09)-v(x09.xln.xg),v(on09)-v(x09.xln.g))),max(v(on09)-v(x09.xln.gr),v(on09)-v(x09.xln.fbn)))') from={t0} to={t1+tp}
+.meas tran fwn09b max par('max(max(max(max(v(x09.xln.q)-v(x09.xln.bt),v(x09.xln.qb)-v(x09.xln.bt)),max(v(x09.xln.xg)-v(x09.xln.bt),v(x09.xln.g)-v(x09.xln.bt))),max(max(v(x09.xln.gr)-v(x09.xln.bt),v(x09.xln.fbn)-v(x09.xln.bt)),max(v(x09.xln.sb)-v(x09.xln.bt),v(x09.xln.rb)-v(x09.xln.bt)))),max(v(x09.xln.fb)-v(x09.xln.bt),v(vbat)-v(x09.xln.bt)))') from={t0} to={t1+tp}
+.meas tran fwn09c max par('max(max(max(max(v(x09.xln.css)-v(x09.xln.sb),v(x09.xln.csr)-v(x09.xln.rb)),max(v(x09.xln.csf)-v(x09.xln.fb),v(x09.xln.sg)-v(x09.xln.g))),max(max(-v(x09.xln.sg),v(on09)-v(vdc09)),max(-v(on09),-v(x09.xln.css)))),max(max(-v(x09.xln.csr),-v(x09.xln.csf)),-v(x09.xln.so)))') from={t0} to={t1+tp}
 .meas tran fwd_max_v param='max(max(max(max(fwp75a,fwp75b),max(fwp75c,fwn75a)),max(max(fwn75b,fwn75c),max(fwp09a,fwp09b))),max(max(fwp09c,fwn09a),max(fwn09b,fwn09c)))'
 * ratings at 7.5 V (read at fast, vbat 3.3 V). Only the devices that span
 * the floating and the vbat domains, or the switches, can see more than
 * vbat; the others lie inside one domain (|V| <= bt - out or vbat).
 *   vds: |Vds| and |Vdb| of the high and low side (vdc - out, out), the three
-*        cascodes (body = source), the refresh switch (bt - vbat; body bt),
-*        Pc (gr - df; body gr) and Pu (bt - gr)
+*        cascodes and the gate sense NMOS (body = source), the refresh
+*        switch (bt - vbat; body bt) and the out sense NMOS (out - so; its
+*        Vdb is out)
 *   vgs: |Vgs| and |Vgb| of the high side (g - out), the floating domain
 *        (bt - out), the refresh switch (gr against the higher of bt and
-*        vbat, and against its body bt), Pc (out against the higher of gr and
-*        df, and against its body gr), the cascodes (vbat against the lower
-*        of drain and source) and the pulse switches (sp, rp against vss)
-.meas tran vdsp75 max par('max(max(max(abs(v(vdc75)-v(op75)),abs(v(op75))),max(abs(v(x75.xlp.q)-v(x75.xlp.csr)),abs(v(x75.xlp.qb)-v(x75.xlp.css)))),max(max(abs(v(x75.xlp.df)-v(x75.xlp.csf)),abs(v(x75.xlp.bt)-v(vbat))),max(abs(v(x75.xlp.gr)-v(x75.xlp.df)),abs(v(x75.xlp.bt)-v(x75.xlp.gr)))))') from={t0} to={t1+tp}
-.meas tran vgsp75 max par('max(max(max(max(abs(v(x75.xlp.g)-v(op75)),abs(v(x75.xlp.bt)-v(op75))),max(abs(v(x75.xlp.gr)-max(v(x75.xlp.bt),v(vbat))),abs(v(x75.xlp.gr)-v(x75.xlp.bt)))),max(max(abs(v(op75)-max(v(x75.xlp.gr),v(x75.xlp.df))),abs(v(op75)-v(x75.xlp.gr))),max(abs(v(vbat)-min(v(x75.xlp.q),v(x75.xlp.csr))),abs(v(vbat)-min(v(x75.xlp.qb),v(x75.xlp.css)))))),max(max(abs(v(vbat)-min(v(x75.xlp.df),v(x75.xlp.csf))),abs(v(x75.xlp.sp))),abs(v(x75.xlp.rp))))') from={t0} to={t1+tp}
-.meas tran vdsn75 max par('max(max(max(abs(v(vdc75)-v(on75)),abs(v(on75))),max(abs(v(x75.xln.q)-v(x75.xln.csr)),abs(v(x75.xln.qb)-v(x75.xln.css)))),max(max(abs(v(x75.xln.df)-v(x75.xln.csf)),abs(v(x75.xln.bt)-v(vbat))),max(abs(v(x75.xln.gr)-v(x75.xln.df)),abs(v(x75.xln.bt)-v(x75.xln.gr)))))') from={t0} to={t1+tp}
-.meas tran vgsn75 max par('max(max(max(max(abs(v(x75.xln.g)-v(on75)),abs(v(x75.xln.bt)-v(on75))),max(abs(v(x75.xln.gr)-max(v(x75.xln.bt),v(vbat))),abs(v(x75.xln.gr)-v(x75.xln.bt)))),max(max(abs(v(on75)-max(v(x75.xln.gr),v(x75.xln.df))),abs(v(on75)-v(x75.xln.gr))),max(abs(v(vbat)-min(v(x75.xln.q),v(x75.xln.csr))),abs(v(vbat)-min(v(x75.xln.qb),v(x75.xln.css)))))),max(max(abs(v(vbat)-min(v(x75.xln.df),v(x75.xln.csf))),abs(v(x75.xln.sp))),abs(v(x75.xln.rp))))') from={t0} to={t1+tp}
+*        vbat, and against its body bt), the cascodes, the gate sense and
+*        the out sense NMOS (vbat against the lower of drain and source)
+.meas tran vdsp75 max par('max(max(max(abs(v(vdc75)-v(op75)),abs(v(op75))),max(abs(v(x75.xlp.rb)-v(x75.xlp.csr)),abs(v(x75.xlp.sb)-v(x75.xlp.css)))),max(max(abs(v(x75.xlp.fb)-v(x75.xlp.csf)),abs(v(x75.xlp.g)-v(x75.xlp.sg))),max(abs(v(x75.xlp.bt)-v(vbat)),abs(v(op75)-v(x75.xlp.so)))))') from={t0} to={t1+tp}
+.meas tran vgsp75 max par('max(max(max(max(abs(v(x75.xlp.g)-v(op75)),abs(v(x75.xlp.bt)-v(op75))),max(abs(v(x75.xlp.gr)-max(v(x75.xlp.bt),v(vbat))),abs(v(x75.xlp.gr)-v(x75.xlp.bt)))),max(max(abs(v(x75.xlp.bt)-v(x75.xlp.sb)),abs(v(x75.xlp.bt)-v(x75.xlp.rb))),max(abs(v(x75.xlp.bt)-v(x75.xlp.fb)),abs(v(vbat)-min(v(x75.xlp.rb),v(x75.xlp.csr)))))),max(max(abs(v(vbat)-min(v(x75.xlp.sb),v(x75.xlp.css))),abs(v(vbat)-min(v(x75.xlp.fb),v(x75.xlp.csf)))),max(abs(v(vbat)-min(v(x75.xlp.g),v(x75.xlp.sg))),abs(v(vbat)-min(v(op75),v(x75.xlp.so))))))') from={t0} to={t1+tp}
+.meas tran vdsn75 max par('max(max(max(abs(v(vdc75)-v(on75)),abs(v(on75))),max(abs(v(x75.xln.rb)-v(x75.xln.csr)),abs(v(x75.xln.sb)-v(x75.xln.css)))),max(max(abs(v(x75.xln.fb)-v(x75.xln.csf)),abs(v(x75.xln.g)-v(x75.xln.sg))),max(abs(v(x75.xln.bt)-v(vbat)),abs(v(on75)-v(x75.xln.so)))))') from={t0} to={t1+tp}
+.meas tran vgsn75 max par('max(max(max(max(abs(v(x75.xln.g)-v(on75)),abs(v(x75.xln.bt)-v(on75))),max(abs(v(x75.xln.gr)-max(v(x75.xln.bt),v(vbat))),abs(v(x75.xln.gr)-v(x75.xln.bt)))),max(max(abs(v(x75.xln.bt)-v(x75.xln.sb)),abs(v(x75.xln.bt)-v(x75.xln.rb))),max(abs(v(x75.xln.bt)-v(x75.xln.fb)),abs(v(vbat)-min(v(x75.xln.rb),v(x75.xln.csr)))))),max(max(abs(v(vbat)-min(v(x75.xln.sb),v(x75.xln.css))),abs(v(vbat)-min(v(x75.xln.fb),v(x75.xln.csf)))),max(abs(v(vbat)-min(v(x75.xln.g),v(x75.xln.sg))),abs(v(vbat)-min(v(on75),v(x75.xln.so))))))') from={t0} to={t1+tp}
 .meas tran vds_max_v param='max(vdsp75,vdsn75)'
 .meas tran vgs_max_v param='max(vgsp75,vgsn75)'
 .meas tran btp_max max v(x75.xlp.bt) from={t0} to={t1+tp}

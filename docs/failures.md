@@ -189,3 +189,41 @@ unless said otherwise). Newest last.
     RC pulse is shortest there (res and cap low, tau ~10 ns) and the L=2 pulse switch is
     weakest against the latch PMOS at 125 C. Open: the pulse switch strength and the latch
     PMOS need re-sizing across corners (and entry 32's undershoot solved otherwise).
+    Fixed by entry 35.
+35. **Timed pulses and ratioed flips replaced by levels** (fixes 32-34). Symptom: entries 32-34
+    (set fails at fast, reset undershoot 0.44 V, refresh gate 0.58 V above bt). Cause: the RC
+    edge pulses are shortest where the switches are weakest, and a pull-down that fights the
+    latch's own PMOS either loses (set) or outruns the other node and takes its node under out
+    (reset). Fix: the vbat domain pulls only input nodes (sb, rb, fb) that carry p+ and gates
+    alone, clamped to out - |Vtp| by a diode-connected PMOS; they turn input PMOS of the latch
+    on, against latch NMOS 4x weaker. Set released by a handshake on the gate (sg), reset and
+    refresh request as levels, the refresh latched on fb. blk_hbridge, all three corners.
+36. **Static current of the out sense at vdc 0.9 V** (blk_hbridge, tt: q_vbat_pc 3.9 nC per
+    period). Cause: so = out = 0.9 V sat mid-rail on an inverter while the high side was on.
+    Fix: the sense is a NOR with hs, whose PMOS stack is off whenever hs is high.
+37. **The bootstrap dropped under vbat before the refresh** (blk_hbridge, tt: Pr's vbat-side p+
+    and the idle cascode drains 0.4 V forward at the end of A_OFF). Cause: with the refresh
+    waiting for the low side, bt followed out to 0 carrying the charge spent in the half period.
+    Fix: the refresh request is hs low AND out under ~1 V, so Pr holds bt at vbat while the
+    discharge takes out the rest of the way; Pr W=4 L=1 also holds bt during a set.
+38. **The held output was kicked 1.1 V up** when the other leg's W=4 high side turned on
+    (blk_hbridge, tt), and the held leg's refresh switch dragged its bootstrap 0.24 V under
+    vbat. Cause: the W=4 L=0.5 high side charged the 10 pF at ~3 mA, more than the held low
+    side carries at 0.3 V. Fix: high side W=1 L=0.5 (0.2-0.3 mA, out rises in ~0.3 us).
+39. **The gate sense NMOS's drain junction came forward as g fell** (blk_hbridge, vdc 0.9 V:
+    0.77 V at turn-off; 0.5 V in A_OFF after sg had crept above vbat on its leakage). A
+    pull-down of sg to vss pulled g under out (0.47 V) before the latch had reset; a body on so
+    failed because so itself lags out (body effect, 0.47 V); a long pull-down's gate kicked sg
+    under vss and the pw2nd well diode stopped the run at fast. Fix: a keeper holds sg at vbat
+    while hs is high, and at turn-off a switch takes sg to so (<= out) before g falls; so has a
+    weak pull-down while hs is low; the deep n-well is carried as drain area of that switch.
+40. **The bootstrap drooped 0.52 V per half period at fast** (blk_hbridge, fast). Cause: the
+    cascode sources floated above vbat on their channel leakage from the floating nodes, and
+    the deep n-wells' leakage at 125 C was drawn from the bootstrap through them (1.4 nA found
+    by an operating point of one leg). Fix: a PMOS above each switch holds the source at vbat
+    while idle (cascode Vgs = 0), L=1 cascodes. Left: 0.31 V per half period at fast, from the
+    clamps' and the cascodes' subthreshold leakage (~90 pA each); the gate drive stays >= 2.5 V.
+41. **Gate kicks of long switches** (blk_hbridge, fast: runs stopped, "timestep too small" at
+    hb, as a cascode source or sg went 0.1-0.3 V under vss; a switched L=8 pull-up kicked the
+    set cascode's source 0.3 V above its drain). Fix: switches L <= 2, the set cascode's
+    pull-up always on (no switched gate), pw2nd diodes only on nodes that never forward-bias.
