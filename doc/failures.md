@@ -255,3 +255,77 @@ one with delay lines. Its failures are kept here for the next attempt.
     takes 396 accepted points per pump period (13 to 19 minutes for 1.15 ms on one thread);
     the startup deck's precharge phase 760 (startup at tt did not finish in 30 minutes).
     Open: the budget is 250 points per period and 3 minutes a run (signoff/pending).
+
+## hbridge with a MOS bootstrap refresh (F4)
+39. **The held output dipped below vss when the other leg's low side turned on** (blk_hbridge,
+    tt, first cut of the MOS-refresh bridge: outn at -0.39 V when outp fell from 7.5 V, and
+    ngspice stopped with "timestep too small" at the reset cascode's source of the N leg). Cause:
+    the 10 pF electrode discharges through the low side that turns on and, in series, through
+    the low side of the other leg that holds it; two equal W=4 switches split vdc between them.
+    The earlier bridge had the same dip unmeasured. Fix: a weak low side (W=0.42 L=1) discharges
+    the electrode; the strong one (W=4) comes on once out is low (handshake on out through an
+    NMOS with its gate on vbat) and then latches on while ls is on. A first form without the
+    latch released the holder as soon as the other leg's high side lifted out (outp crossed
+    3.75 V during phase C); a form that took the other leg's line as memory had no unique
+    operating point (singular matrix at power-up in the safe state).
+40. **The kit's pw2nd diode on a cascode's deep n-well collapsed the time step** (blk_hbridge,
+    tt, same run: trouble at x75.xln.csr, forward bias ~0.15 V; with plain capacitors in its
+    place the run went through). Fix: the deep n-well to substrate junction of each cascode is
+    carried as extra drain area of the NMOS that drives its source (MOS junction model), as the
+    earlier bridge did.
+41. **A cascode's drain junction conducted when its source rose** (blk_hbridge, tt: 1.04 V
+    forward at lsp off, refresh cascode with its source and p-well on l1, the low side's first
+    inverter). When ls went off l1 rose to vbat under a drain left at 0. Fix: the refresh
+    cascode gets its own switch to vss (gate lg), so its source only floats up through the
+    cascode itself.
+42. **The reset pulse drove q 0.7 V under out** (blk_hbridge, tt, reset at 7.5 V: the latch
+    node's n+ in the p-well on out conducted). The pull-down (switch W=0.42 L=1) took q down
+    before the weak latch PMOS raised qb to turn the holding NMOS on. Fix so far: pulse switches
+    L=2 (0.44 V left at 7.5 V); open, see the bench's fwd_max_v.
+43. **The refresh gate stays above bt while out falls** (blk_hbridge, tt: 0.58 V forward,
+    p+ in the n-well of bt, 0.46 us after lsp on at 7.5 V). gr holds bt on its own capacitance
+    through the break-before-make period; when out (and bt) fall over ~1 us through the weak
+    low side, gr is not pulled down as fast and its p+ junctions forward-bias into bt. Open.
+44. **The high side never turns on at fast** (blk_hbridge, fast, after entry 42: gate drive 0 V,
+    RMS error -98 %, bt never above 3.3 V). The set pulse does not flip the latch at fast: the
+    RC pulse is shortest there (res and cap low, tau ~10 ns) and the L=2 pulse switch is
+    weakest against the latch PMOS at 125 C. Open: the pulse switch strength and the latch
+    PMOS need re-sizing across corners (and entry 42's undershoot solved otherwise).
+    Fixed by entry 45.
+45. **Timed pulses and ratioed flips replaced by levels** (fixes 32-34). Symptom: entries 42-34
+    (set fails at fast, reset undershoot 0.44 V, refresh gate 0.58 V above bt). Cause: the RC
+    edge pulses are shortest where the switches are weakest, and a pull-down that fights the
+    latch's own PMOS either loses (set) or outruns the other node and takes its node under out
+    (reset). Fix: the vbat domain pulls only input nodes (sb, rb, fb) that carry p+ and gates
+    alone, clamped to out - |Vtp| by a diode-connected PMOS; they turn input PMOS of the latch
+    on, against latch NMOS 4x weaker. Set released by a handshake on the gate (sg), reset and
+    refresh request as levels, the refresh latched on fb. blk_hbridge, all three corners.
+46. **Static current of the out sense at vdc 0.9 V** (blk_hbridge, tt: q_vbat_pc 3.9 nC per
+    period). Cause: so = out = 0.9 V sat mid-rail on an inverter while the high side was on.
+    Fix: the sense is a NOR with hs, whose PMOS stack is off whenever hs is high.
+47. **The bootstrap dropped under vbat before the refresh** (blk_hbridge, tt: Pr's vbat-side p+
+    and the idle cascode drains 0.4 V forward at the end of A_OFF). Cause: with the refresh
+    waiting for the low side, bt followed out to 0 carrying the charge spent in the half period.
+    Fix: the refresh request is hs low AND out under ~1 V, so Pr holds bt at vbat while the
+    discharge takes out the rest of the way; Pr W=4 L=1 also holds bt during a set.
+48. **The held output was kicked 1.1 V up** when the other leg's W=4 high side turned on
+    (blk_hbridge, tt), and the held leg's refresh switch dragged its bootstrap 0.24 V under
+    vbat. Cause: the W=4 L=0.5 high side charged the 10 pF at ~3 mA, more than the held low
+    side carries at 0.3 V. Fix: high side W=1 L=0.5 (0.2-0.3 mA, out rises in ~0.3 us).
+49. **The gate sense NMOS's drain junction came forward as g fell** (blk_hbridge, vdc 0.9 V:
+    0.77 V at turn-off; 0.5 V in A_OFF after sg had crept above vbat on its leakage). A
+    pull-down of sg to vss pulled g under out (0.47 V) before the latch had reset; a body on so
+    failed because so itself lags out (body effect, 0.47 V); a long pull-down's gate kicked sg
+    under vss and the pw2nd well diode stopped the run at fast. Fix: a keeper holds sg at vbat
+    while hs is high, and at turn-off a switch takes sg to so (<= out) before g falls; so has a
+    weak pull-down while hs is low; the deep n-well is carried as drain area of that switch.
+50. **The bootstrap drooped 0.52 V per half period at fast** (blk_hbridge, fast). Cause: the
+    cascode sources floated above vbat on their channel leakage from the floating nodes, and
+    the deep n-wells' leakage at 125 C was drawn from the bootstrap through them (1.4 nA found
+    by an operating point of one leg). Fix: a PMOS above each switch holds the source at vbat
+    while idle (cascode Vgs = 0), L=1 cascodes. Left: 0.31 V per half period at fast, from the
+    clamps' and the cascodes' subthreshold leakage (~90 pA each); the gate drive stays >= 2.5 V.
+51. **Gate kicks of long switches** (blk_hbridge, fast: runs stopped, "timestep too small" at
+    hb, as a cascode source or sg went 0.1-0.3 V under vss; a switched L=8 pull-up kicked the
+    set cascode's source 0.3 V above its drain). Fix: switches L <= 2, the set cascode's
+    pull-up always on (no switched gate), pw2nd diodes only on nodes that never forward-bias.
