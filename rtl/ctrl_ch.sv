@@ -28,9 +28,10 @@
 // No 2x or 3x transfer into a low VDC: a 2x unit ends its transfer at VDC - VBAT and a 3x unit
 // at (VDC - VBAT)/2, so a transfer into VDC far below VBAT leaves the units reversed and pulls
 // their tops below ground in the next phase 1. The mode stays 1x until vhi (VDC above 0.7 VBAT,
-// a comparator on the divider tap; every 2x or 3x target lies above 0.75 VBAT) has passed its
-// synchroniser, and a step from 1x into 3x goes through 2x for 7 periods, which lift VDC to
-// about VBAT first. Until vhi rises (after a start, or below 0.7 VBAT in 1x with 2x or 3x
+// a comparator on the divider's midpoint; every 2x or 3x target lies above 0.75 VBAT) has passed
+// its synchroniser: a 3x entry at 0.7 VBAT leaves each unit at -0.15 VBAT at most. (A detour
+// through 2x on a step from 1x into 3x was tried and dropped: from a VDC already above 2 VBAT,
+// as after a reset at a high VREF, 2x transfers discharge VDC.) Until vhi rises (after a start, or below 0.7 VBAT in 1x with 2x or 3x
 // wanted), c_pre joins group 1 while reg_hi is low; it stops at once (not at a clock) when vhi
 // or reg_hi rises.
 //
@@ -72,20 +73,13 @@ module ctrl_ch (
             s12a <= m12; s12b <= s12a; s23a <= m23; s23b <= s23a; shia <= vhi; shib <= shia;
         end
 
-    // the mode VREF asks for, and the mode taken: 1x until vhi, 3x only after 7 periods of 2x
+    // the mode VREF asks for, and the mode taken: 1x until vhi
     reg [1:0] mode;
-    reg [2:0] cnt;
     wire [1:0] mode_want = s23b ? M3 : (s12b ? M2 : M1);
-    wire [1:0] mode_next = ~shib ? M1 :
-                           ((mode_want == M3) & ((mode == M1) | (cnt != 3'd0))) ? M2 : mode_want;
-    wire step_up = (mode == M1) & (mode_next != M1);
+    wire [1:0] mode_next = shib ? mode_want : M1;
     always @(posedge clk or negedge rst_n)
-        if (!rst_n) begin mode <= M1; cnt <= 3'd0; end
-        else begin
-            mode <= mode_next;
-            if (step_up)          cnt <= 3'd7;
-            else if (cnt != 3'd0) cnt <= cnt - 3'd1;
-        end
+        if (!rst_n) mode <= M1;
+        else        mode <= mode_next;
     wire prewin = (mode_want != M1) & ~vhi;
 
     // release of the falling-edge flops, one rising edge after rst_n

@@ -12,8 +12,7 @@
 //     rising edge that opened period k (the end of the previous transfer);
 //   - mode: m12/m23 pass two synchronising flops and the mode register (three rising edges);
 //     the transfer lines follow the mode of the rising edge that opened the period; the mode is
-//     1x while vhi (VDC above 0.7 VBAT, two synchronising flops) is low, and a step from 1x to
-//     3x takes 2x for 7 periods first;
+//     1x while vhi (VDC above 0.7 VBAT, two synchronising flops) is low;
 //   - precharge: c_pre in phase 1 only, while the synchronised comparators ask for 2x or 3x,
 //     vhi is low and reg_hi is low;
 //   - bridge: OUTP-OUTN follows clk_bridge (A when high, C when low) after the synchroniser;
@@ -68,7 +67,6 @@ module ctrl_tb;
     integer nrun = 0;               // rising edges since reset release (mode valid from the 3rd)
     reg [1:0] sm12 = 2'd0, sm23 = 2'd0, shi = 2'd0;   // synchroniser model
     reg [1:0] mode_ref = 2'd0;      // 0: 1x, 1: 2x, 2: 3x
-    integer cnt_ref = 0;            // periods of 2x left before 3x
     reg [1:0] bsync = 2'd0;         // bridge synchroniser model
     reg pol_ref;                    // expected settled polarity (1: A)
     reg reg_at_rise;
@@ -97,15 +95,11 @@ module ctrl_tb;
         if (!(en && vok) || !run_ref) begin
             xfer_ref = 0;
             if (!(en && vok)) begin
-                sm12 = 0; sm23 = 0; shi = 0; mode_ref = 0; nrun = 0; cnt_ref = 0; bsync = 0;
+                sm12 = 0; sm23 = 0; shi = 0; mode_ref = 0; nrun = 0; bsync = 0;
             end
         end else begin
             w = want(sm12, sm23);
-            if (!shi[1]) mode_new = 2'd0;
-            else if (w == 2'd2 && (mode_ref == 2'd0 || cnt_ref > 0)) mode_new = 2'd1;
-            else mode_new = w;
-            if (mode_ref == 2'd0 && mode_new != 2'd0) cnt_ref = 7;
-            else if (cnt_ref > 0) cnt_ref = cnt_ref - 1;
+            mode_new = shi[1] ? w : 2'd0;
             mode_ref = mode_new;
             sm12 = {sm12[0], m12}; sm23 = {sm23[0], m23}; shi = {shi[0], vhi};
             if (nrun < 3) nrun = nrun + 1;

@@ -329,3 +329,14 @@ one with delay lines. Its failures are kept here for the next attempt.
     hb, as a cascode source or sg went 0.1-0.3 V under vss; a switched L=8 pull-up kicked the
     set cascode's source 0.3 V above its drain). Fix: switches L <= 2, the set cascode's
     pull-up always on (no switched gate), pw2nd diodes only on nodes that never forward-bias.
+
+## controller
+52. **A detour through 2x discharged VDC after a reset at VREF 2.4 V** (reg_2v4, tt and fast, the
+    sign-off run of the first vhi controller: VDC preset at 7.2 V fell to 6.64 V in the first
+    0.1 ms and recovered by 0.23 ms, so the ripple over the window read 477 mV at tt and 454 mV
+    at fast against 400 mV). Cause: the rule "a step from 1x into 3x takes 7 periods of 2x
+    first" (meant to lift a low VDC to about VBAT before 3x) also applied after a reset, when
+    the mode register starts in 1x while VDC stands at 7.2 V; 2x tops reach only 2 VBAT = 6 V
+    and drew charge out of VDC. Fix: no detour; the mode enters 3x straight from 1x once vhi
+    (VDC above 0.7 VBAT) has passed its synchroniser, which bounds a unit's reversal at a 3x
+    entry to 0.15 VBAT. Shown by reg_2v4 outside CI (README).
