@@ -36,8 +36,8 @@ sim`` or ``make whole`` runs named in the README.
        next transfer
      - tests/ctrl_r2_tb.sv; ctrl_bench (tests/ctrl_tb.sv); planted fault logic_decision_edge;
        ripple and regulation rows
-     - met in logic (ctrl_r2_tb, ctrl_bench 0 failures, fault caught, CI); regulation_1v5 and
-       regulation_2v4, ripple in CI
+     - met in logic (ctrl_r2_tb, ctrl_bench 0 failures, fault caught, CI); regulation_1v5 in
+       CI; regulation_2v4 and ripple outside CI (signoff/pending)
    * - R3
      - top-plate switches have no fixed higher terminal
      - high
@@ -88,8 +88,8 @@ sim`` or ``make whole`` runs named in the README.
      - controller co-simulated in the whole-driver decks (d_cosim, Icarus); ls_up with 13 MOS;
        one solver setting; bench times recorded
      - README bench table; points_per_period printed by the regulation benches
-     - open: a 1.15 ms whole-driver run takes 13 to 19 minutes on one thread (target 3), so
-       CI runs reg_1v5 and reg_2v4 only; the pump core's control logic sets most of the time
+     - open: a 1.15 ms whole-driver run takes 13 to 20 minutes on one thread (target 3), so
+       CI runs reg_1v5 only; the pump core's control logic sets most of the time
        points (profile in doc/failures.md)
    * - S1
      - reservoir MIM over its 5 V range
@@ -109,7 +109,7 @@ sim`` or ``make whole`` runs named in the README.
      - high
      - regulation benches print the mean and each half's mean
      - polarity_* rows at 1.5 and 2.4 V
-     - in CI at every corner (reg_1v5, reg_2v4)
+     - at 1.5 V in CI at every corner (reg_1v5); at 2.4 V outside CI (reg_2v4)
    * - S4
      - safe state released before the level shifters work
      - high
@@ -126,9 +126,10 @@ sim`` or ``make whole`` runs named in the README.
      - start-up runs 3x transfers into reversed flying capacitors
      - high
      - the mode stays 1x until vhi (VDC above 0.7 VBAT, a comparator on the divider's midpoint
-       against a ladder tap); a step from 1x into 3x takes 7 periods of 2x first; precharge
-       until vhi
-     - ctrl_bench (model of vhi, the 2x detour and the precharge); blk_pump_start (pump_start);
+       against a ladder tap), which bounds a unit's reversal at a 2x entry to 0.3 VBAT and at a
+       3x entry to 0.15 VBAT; precharge until vhi (a 2x detour before 3x was tried and dropped,
+       doc/failures.md 52)
+     - ctrl_bench (model of vhi and the precharge); blk_pump_start (pump_start);
        stress and stress_1v5 (pump_vmin, junction_fwd)
      - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start and the stress rows: see
        signoff/pending
@@ -168,8 +169,8 @@ sim`` or ``make whole`` runs named in the README.
      - VBAT ideal, no on-chip decoupling
      - medium
      - the benches feed the cell through 4 Ohm and 2 nH; 100 pF of MIM decoupling in the macro
-     - reg_2v4 and reg_1v5 print vbat_bounce_mv
-     - in CI (figure printed, no row)
+     - reg_1v5 and reg_2v4 print vbat_bounce_mv
+     - reg_1v5 in CI (figure printed, no row)
    * - L4
      - the transistor controller stepped over a pump edge (trtol 20)
      - medium
