@@ -75,7 +75,10 @@ machine, with its commit. The whole list of a run's rows and figures is
 ![reg_1v5 at tt](doc/plots/reg_1v5_tt.png)
 
 `doc/plots/reg_1v5_tt.png`: VDC and OUTP-OUTN of the CI run of reg_1v5 at tt (schematic,
-VREF 1.5 V), drawn by `scripts/plot_sim.py` from that run's reg.raw, as `make sim` does.
+VREF 1.5 V), drawn by `scripts/plot_sim.py` from that run's reg.raw, as `make sim` does. The dip
+in the first 40 us is the shutdown state (sinker on) until the controller leaves reset at 16 us
+and the sinker is released; VDC is back in its limit cycle by 0.18 ms, and the regulation mean
+is taken from the first upward crossing after 0.15 ms (0.176 ms in this run).
 
 ## Commands
 
