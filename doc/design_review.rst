@@ -67,7 +67,8 @@ sim`` or ``make whole`` runs named in the README.
    * - R7
      - a bootstrap refresh diode over its rating
      - medium
-     - replaced: the refreshes use MOS switches (F4) where built; rating_diode for any diode left
+     - the bridge's refresh diodes are gone (MOS refresh, F4); rating_diode judges the diodes
+       left in the pump core
      - stress (diode_margin_v)
      - outside CI (signoff/pending)
    * - R8
@@ -150,8 +151,10 @@ sim`` or ``make whole`` runs named in the README.
      - forward-biased p+/n-well diodes are substrate PNP emitters
      - high
      - MOS switches for the precharge, the window clamps and the bridge's bootstrap refresh
-     - junction_fwd (stress); blk_pump and blk_hbridge print fwd_max_v
-     - see signoff/pending
+     - junction_fwd (stress); blk_hbridge prints fwd_max_v
+     - bridge done: MOS refresh, fwd_max_v 0.23 V at every corner (blk_hbridge, outside CI;
+       doc/failures.md 39-51); pump core open: its precharge diode and window clamps stay until
+       the redesign lands (doc/failures.md 33-36); junction_fwd outside CI (signoff/pending)
    * - L1
      - reg_0v3's window depends on where the limit cycles fall
      - medium
@@ -181,6 +184,6 @@ sim`` or ``make whole`` runs named in the README.
    * - L5
      - stale comments in pump_core
      - low
-     - rewritten with the core
+     - to be rewritten with the core's redesign
      - reading
-     - see pump_core
+     - open: the core of this revision is the one reviewed (doc/failures.md 33-36)
