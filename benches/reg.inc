@@ -57,7 +57,7 @@ let neg_pct = vneg_avg/vdc_avg0*100
 * cell-supply bounce at the macro's pin, and the simulator's cost
 meas tran vbat_pp pp v(vbat) from=0.15m to=1.15m
 let vbat_bounce_mv = vbat_pp*1000
-let points_per_period = length(time)/115
+let points_per_period = length(time)/(time[length(time)-1]/10u)
 * no figure without two upward crossings of the mean (a missing figure fails its row)
 if whole > 0
   echo "vdc_err_mv = $&vdc_err_mv"
