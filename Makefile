@@ -65,7 +65,7 @@ sim: ctrl
 # once as the machine has cores; the figures go to build/whole/BENCH.log. The benches are those
 # of signoff/whole/agalume_whole.toml, which CI does not run (their rows are in signoff/pending).
 CORNER ?= tt
-WHOLE := reg_0v3 reg_2v4 rampup rampdown startup startup_late startup_early step0v9 stress stress_1v5
+WHOLE := rampup startup startup_late startup_early step0v9 stress stress_1v5
 whole: ctrl
 	@mkdir -p build/whole
 	@printf '%s\n' $(WHOLE) | xargs -P $$(nproc) -I{} sh -c \

@@ -340,3 +340,36 @@ one with delay lines. Its failures are kept here for the next attempt.
     and drew charge out of VDC. Fix: no detour; the mode enters 3x straight from 1x once vhi
     (VDC above 0.7 VBAT) has passed its synchroniser, which bounds a unit's reversal at a 3x
     entry to 0.15 VBAT. Shown by reg_2v4 outside CI (README).
+
+## whole-driver solver options
+53. **Whole-driver runs took four times the time points they needed** (trial runs of the reg_1v5
+    deck from 0 to 150 us at tt, schematic, not committed: trtol 7, 20 and 40 gave the same
+    9751 accepted points to the last digit). Cause: ngspice lowers trtol to 1 whenever XSPICE
+    devices are in the circuit (its log: "Reducing trtol to 1 for xspice 'A' devices"); the
+    co-simulated controller's bridges and d_cosim are such devices, so every whole-driver deck
+    ran its time-step control seven times tighter than ngspice's default. Fix: `xtrtol=7`
+    (4350 points), with chgtol 1e-13 (2461 points) and the KLU solver (28 % less time per Newton
+    iteration), benches/opts.inc; the mean VDC moved by at most 1.2 mV. Two looser settings were
+    tried and dropped: chgtol 3e-13 broke the regulation of a full reg_1v5 run at slow (VDC held
+    about 150 mV under its target from 50 to 500 us: -57.3 mV, ripple 225 mV, against -1.2 mV
+    and 65 mV at 1e-13; cause not analysed, most likely a pump_core timing window stepped
+    over), and `bypass=1` moved the mean VDC by -29 mV in the 150 us trial. itl4 30 and 100
+    changed nothing (the rejected points are not Newton failures).
+54. **VDC fell by 0.7 to 1.5 V inside single 3x transfers during the start-up** (startup at tt,
+    schematic, with the solver options of entry 53: VDC rose to 5.2 V at 400 us, fell to 3.5 V,
+    again at 520 us; settled at 896 us all the same; rampup at a 2.7 V cell settled at 1026 us
+    against 1000 us). Two shortened copies of the startup deck with the pump lines saved
+    (chgtol 1e-13 and 1e-14, 540 us, not committed) show the same at 408 us and 380 us: the
+    controller's lines are those of a normal 3x transfer (t_abb, t_bvdc, par high; c_pre, sinker
+    off), and VDC falls 0.2 V every 0.15 us while t_bvdc is on, so the series stack of the two
+    units stood below VDC: the phase 1 before had not charged the units. It is the circuit, not
+    the solver. Open: pump_core (its phase-1 top switches and their refresh at VDC near 5 V
+    with a 3.0 V cell).
+55. **The first complete stress runs miss the gate rating and the junction rows** (stress and
+    stress_1v5 at tt, schematic, 32 and 24 minutes). hv_gate_v 7.38 V (7.83 V from 1.5 V):
+    |Vgb| of XPavh1 and XPbvh1 in pump_core, the static-hold PMOS of the vdc switches' gate
+    drive, whose gate swings in the floating domain [la, mca] while their n-well w_av follows
+    max(mca, vdc) up to 7.2 V; junction_fwd_v 1.10 V (XPwpa2, XPsb1, XPsb3, XMctb, XPwbv2: p+
+    sources and drains above their selector wells at the lifts, entry 35c) and vmin_pump_v
+    -1.03 V (tops below ground after a reversed transfer). Every device on the worst lists is in
+    pump_core. Open (signoff/pending).
