@@ -1,10 +1,10 @@
 * pump_core: switch array, floating gate drivers, flying capacitors and precharge switch of the
 * Agalume 1x/2x/3x series-parallel charge pump (SKY130, g5v0d10v5 devices, cap_mim_m3_1).
 *
-* Ports (docs/blocks.md, "Pump switch map"); inputs are VBAT-level lines, active high = switch on:
+* Ports (doc/blocks.md, "Pump switch map"); inputs are VBAT-level lines, active high = switch on:
 *   c_top   A1 and B1 tops to vbat              (group 1, phase 1)
 *   c_bot   A and B bottoms to vss              (group 1, phase 1 and safe state)
-*   c_pre   vbat -> vdc precharge, ~100-300 uA, blocks vdc -> vbat (group 1)
+*   c_pre   vbat -> vdc precharge, ~100-170 uA; off, it blocks either way at any vdc (group 1)
 *   t_abot  A bottom to vbat                    (group 2: 2x, 3x)
 *   t_avdc  A1 top to vdc                       (group 2: 2x)
 *   t_abb   A1 top to B bottom                  (group 2: 3x)
@@ -30,18 +30,18 @@
 * - Top switches are PMOS. Each top has a floating driver domain [lo, hi]: hi = max(vbat, top) from a
 *   max-selector (also the n-well of the switches on that top), lo = hi - vbat held by a 3 pF MIM
 *   bootstrap from hi. The bootstrap is refreshed by an NMOS from lo to vss while the top is tied
-*   to vbat (refresh window: ~0.25 us after the top's vbat switch closes, until it opens), so it
+*   to vbat (refresh window: ~80 ns after the top's vbat command rises, until it falls), so it
 *   never hangs across a flying cap and a reversed or nearly empty flying cap (start-up, bottom
 *   of a mode) does not starve the drivers. The refresh NMOS works from vss, not from vbat
-*   through a diode_pd2nw_11v0: a diode would leave lo one forward drop above vss.
+*   through a diode: a diode would leave lo one forward drop above vss.
 *   Domain A (hi = mca, lo = la) drives c_top(A1), t_abb, t_avdc, par(A); domain B (mcb, lb)
 *   drives c_top(B1), t_bvdc, par(B). A switch is on with its gate at lo (|Vgs| = vbat) and off
 *   with its gate at hi.
-* - Commands enter a domain through static level shifters (pc_ls): two ground-referenced NMOS,
-*   driven by a line and its complement, pull the two nodes of a weak latch in the domain
-*   through PMOS cascodes whose gates sit at lo, so no node of the domain is pulled below lo.
-*   The state follows the input level at all times; no edge pulse and no forcing are needed,
-*   and no static current flows once the latch has flipped.
+* - Commands enter a domain as set and reset of a weak latch (pc_latch) in the domain: 0.42/2
+*   NMOS of the ground domain pull one latch node toward vss, either statically while the domain
+*   sits at ground (refresh window, lo = vss) or inside ~25 ns windows (pc_win) at the edges of
+*   a transfer line, where the domain may be lifted; no static current flows once the latch
+*   has flipped.
 * - Switches to vdc (t_avdc, t_bvdc) and par(A) have a second terminal that can stand above their
 *   domain (vdc up to 7.5 V while the top is at vbat; at23 above at1 in 2x): each has its own
 *   max-selector n-well, a pull-up from w = max(hi, other terminal) gated by hi (holds the gate
@@ -49,13 +49,18 @@
 *   opened while the switch is on, and a pull-up to hi through a PMOS whose gate is pulled down
 *   only inside a short window decoded from static levels (for t_avdc/t_bvdc: from the fall of
 *   the transfer line until the top's vbat switch is commanded on again, where the top still
-*   sits at vdc; for par: 0.1 us after A1's top has been at vbat for the refresh delay). The
-*   on-level comes through an NMOS in the domain's p-well, which withstands the gate at vdc.
+*   sits at vdc; for par: 0.1 us after A1's top has been at vbat for the refresh delay). That
+*   PMOS's gate is held at or above lo - |Vth| by a diode-connected PMOS from lo (a channel, not
+*   a junction, so no p+/n-well diode conducts forward). The on-level comes through an NMOS in
+*   the domain's p-well, which withstands the gate at vdc.
 * - t_bvdc has a series NMOS pair (bodies at vss) that conducts in 1x (t_bvdc and not par), where
 *   vdc (0.9..2.5 V) is too low for the PMOS alone; the vbat-gated NMOS next to vdc keeps the
 *   stack within its gate rating when vdc is high.
-* - Precharge: PMOS (saturated, ~200 uA at vdc = 0, tt) in series with a diode_pd2nw_11v0 to vdc,
-*   which blocks any flow from vdc back to vbat (reverse up to 7.5 V, 11 V part).
+* - Precharge: a PMOS from vbat (saturated, ~140-170 uA at vdc = 0) to a node x, then an NMOS on
+*   the substrate in parallel with a PMOS whose n-well is vdc, from x to vdc. Off, each of the
+*   three has its own off-level (vbat; vss; vdc through a resistor, with x held at vss), so the
+*   path blocks vdc -> vbat at any vdc from 0 to 7.5 V with no dead zone about vbat; no
+*   junction of it conducts forward while on (x - vdc is the pair's on-drop).
 * - Break-before-make: every driver turns off through its strong device and on through a weak
 *   one; ack1/ack2 fall only ~40 ns after their lines fall (slow series-PMOS NOR), so a controller
 *   that waits for the other group's ack low keeps the switches apart by the ack delay plus its
@@ -68,14 +73,14 @@
 *   well between its two terminals) they drive ngspice to sub-ns steps (a 3 pF MIM and one
 *   reverse-biased diode on a 3 V pulse: 2.1 million time points in 20 us, 3 thousand with
 *   diode_pw2nd_11v0).
-* - Every diode_pd2nw_11v0 and diode_pw2nd_11v0 is given rs_int=0, as the kit's own ESD diodes
-*   pass it: the default series resistance (600 or 981 x 1e-12 Ohm, a fraction of a pOhm after
-*   area scaling) only adds an internal node, and with it the precharge diode collapsed
-*   ngspice's step to 1e-18 s as soon as its PMOS switched (whole driver at 41 us, and the
-*   PMOS and diode alone; docs/failures.md).
+* - No p+/n-well diode is in the circuit (one conducting forward would be a substrate PNP
+*   emitter). Every diode_pw2nd_11v0 (well junctions, reverse biased in operation) is given
+*   rs_int=0, as the kit's own ESD diodes pass it: the default series resistance (a fraction of
+*   a pOhm after area scaling) only adds an internal node, which collapsed ngspice's step to
+*   1e-18 s on an earlier precharge diode (doc/failures.md 19).
 *
 * Sizes: on-resistance from the own sweep of this block (W = 10 um, L = 0.5 um, Vds = 50 mV;
-* the docs/tables gm/ID tables did not exist when these were chosen): NMOS 230 Ohm at Vgs 3.0 V,
+* the doc/tables gm/ID tables did not exist when these were chosen): NMOS 230 Ohm at Vgs 3.0 V,
 * tt (2.3 kOhm.um), 3.2 kOhm.um at Vgs 2.7 V fast/125 C; PMOS 750 Ohm at Vgs -3.0 V, tt
 * (7.5 kOhm.um), 9.8 kOhm.um at -2.7 V fast/125 C, 10.5 kOhm.um at -2.1 V slow/-40 C.
 * Target: the 3x series path (30 pF) settles within 1 us: tau <= 0.2 us, <= 6.7 kOhm in series.
@@ -244,14 +249,38 @@ XMcbb bb g_cbb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd
 XIabg tabot_i g_ab vbat vss pc_inv wn=0.42 lnm=2 wp=4
 XMabot ab g_ab vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ A bottom to vbat: carries the whole 3x series current; ~0.5 kOhm (9.8 kOhm.um hot)
-* c_pre: PMOS in saturation sets the precharge current, the 11 V diode blocks vdc -> vbat
+* c_pre: vbat -> x -> vdc. XMpre (PMOS, well vbat) sets the current; from x to vdc an NMOS on
+* the substrate (XNpre2, conducts while vdc is low) in parallel with a PMOS whose n-well is vdc
+* itself (XPpre2, conducts once vdc is above its threshold). Off, each of the three blocks by its
+* own gate, at any vdc from 0 to 7.5 V and with no dead zone around vbat: XMpre's gate at vbat
+* (source vbat), XNpre2's at vss (body vss, vdc and x both >= 0), XPpre2's gate pulled to vdc by
+* XRpre2 with its well also at vdc (Vgs = 0 with vdc its higher terminal, x held at vss by
+* XNpre). No junction of the path is forward: x <= vbat (XMpre's drain in the vbat well) and, while
+* on, x - vdc is the drop of the XNpre2 || XPpre2 pair (XPpre2's x-side p+ in the vdc well).
 XIcpg cpre_i g_pre vbat vss pc_inv wn=0.42 lnm=2 wp=2
-XMpre xpre g_pre vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* ^ W/L 0.6/1: ~200 uA saturated at Vgs = -3.0 V (tt), own sweep; node xpre <= vbat
-XDpre xpre vdc sky130_fd_pr__diode_pd2nw_11v0 area=100 perim=40 rs_int=0
-* ^ 10 x 10 um: ~0.9 V at 200 uA (tt, own sweep); cathode (n-well) on vdc, reverse <= 7.5 V
-XNpre xpre cpre_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ^ holds xpre at vss while c_pre is off (no floating node between the PMOS and the diode)
+XMpre x_pre g_pre vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ^ W/L 3/1 at |Vgs| = vbat, saturated (doc/tables gmid, pfet L 1, |Vds| 1.5 V): 46 uA/um at
+*   2.7 V slow, 54 at 3.0 V tt, 57 at 3.3 V fast: ~140-170 uA at vdc = 0, ~100 uA near
+*   0.7 vbat (triode): 0.7 vbat into 810 pF in ~13 us, under two pump periods. Run:
+*   blk_pump_start (schematic) pre_ua 125 / 170 / 215 uA over the first 4.85 us at slow / tt /
+*   fast, 0.7 vbat reached 13.5 / 11.1 / 9.8 us after c_pre first rose
+XNpre2 x_pre cpre_i vdc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ^ on at vdc below ~1.2 V (gate vbat; doc/tables gmid nfet L 0.5: ~240 uA/um saturated at
+*   Vgs 2.7 V slow); off with its gate at vss for any vdc (drain up to 7.5 V, Vgs <= 0)
+XPpre2 x_pre g_pre2 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ^ on at vdc above ~1 V (gate at vss, |Vgs| = x ~ vdc, well at vdc: no body effect); W 20
+*   keeps x - vdc (its x-side junction) under ~0.2 V at ~140 uA where XNpre2 fades (vdc
+*   1.0-1.4 V at slow: |Vgs| 1.5-1.9 V, 10-33 uA/um saturated, doc/tables); |Vgb| = vdc < 2.4 V
+XNpre3 g_pre2 cpre_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ XPpre2's gate to vss while c_pre is on (drain up to vdc = 7.5 V when off)
+XRpre2 vdc g_pre2 vss sky130_fd_pr__res_high_po w=0.35 l=220
+* ^ ~200 kOhm: XPpre2's gate at vdc when off (no current then); ~10 uA from vdc while on;
+*   off in ~10 ns (~40 fF of gate and resistor)
+XDnpre vss vdc sky130_fd_pr__diode_pw2nd_11v0 area=100 perim=50 rs_int=0
+* ^ XPpre2's n-well (~20 x 5 um) to substrate
+XNpre x_pre cpre_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ holds x at vss while c_pre is off (weak: ~20 uA, so the ~10 ns in which XPpre2 turns off
+*   draws no charge worth counting from vdc)
 
 * ---- 1x assist of t_bvdc: NMOS pair, bodies at vss
 XIbvn tbv_b par_i g_bvn vbat vss pc_nor2
@@ -334,8 +363,10 @@ XPavd g_av pdg_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 *   near Vgs = 0 there); its gate rests at w_av (off even when the switch gate stands at vdc)
 XRavd w_av pdg_av vss sky130_fd_pr__res_high_po w=0.35 l=220
 * ^ ~200 kOhm: returns pdg_av to w_av after the window (~15 uA inside it, ~2 ns after it)
-XDavd la pdg_av sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4 rs_int=0
-* ^ clamps pdg_av >= la - 0.7 V inside the window: XPavd sees |Vgs| <= vbat + 0.7 V
+XPcav la pdg_av pdg_av w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ clamp by a channel, not a junction: a PMOS from la with gate and drain on pdg_av conducts
+*   once pdg_av falls |Vth| under la, so XPavd sees |Vgs| <= vbat + |Vth| (< 4.5 V) inside the
+*   window; its p+ sit at la and pdg_av, both under its well w_av
 XMav at1 g_av vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ 2x transfer, in series with t_abot: ~1 kOhm at |Vgs| = vbat, ~1.5 kOhm at the bottom of 2x
 
@@ -360,9 +391,10 @@ XPpau g_pa mca w_pa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XNpa5 pdg_pa win_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPpad g_pa pdg_pa mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRpad w_pa pdg_pa vss sky130_fd_pr__res_high_po w=0.35 l=220
-XDpad la pdg_pa sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4 rs_int=0
+XPcpa la pdg_pa pdg_pa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ turn-off after par falls: with at1 = at23 = vbat both holds sit at Vgs = 0, so the gate is
-*   taken to mca inside the 0.1 us window (la = 0, mca = vbat there: |Vgs| <= vbat + 0.7 V)
+*   taken to mca inside the 0.1 us window (la = 0, mca = vbat there); the MOS clamp (as XPcav)
+*   keeps pdg_pa >= la - |Vth|
 XMpa at1 g_pa at23 m_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ carries the 40 pF of A2+A3: ~0.5 kOhm keeps at23 - at1 small in the 3x transfer
 
@@ -430,8 +462,8 @@ XPbvu g_bv mcb w_bv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 XNbv4 pdg_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPbvd g_bv pdg_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRbvd w_bv pdg_bv vss sky130_fd_pr__res_high_po w=0.35 l=220
-XDbvd lb pdg_bv sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4 rs_int=0
-* ^ drive as for t_avdc (on to lb, holds, pull-up from w_bv, turn-off window)
+XPcbv lb pdg_bv pdg_bv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ drive as for t_avdc (on to lb, holds, pull-up from w_bv, turn-off window, MOS clamp)
 XMbv bt1 g_bv vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ 3x output switch (~0.5 kOhm) and, with the NMOS pair, the 1x output switch
 

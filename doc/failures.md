@@ -340,3 +340,18 @@ one with delay lines. Its failures are kept here for the next attempt.
     and drew charge out of VDC. Fix: no detour; the mode enters 3x straight from 1x once vhi
     (VDC above 0.7 VBAT) has passed its synchroniser, which bounds a unit's reversal at a 3x
     entry to 0.15 VBAT. Shown by reg_2v4 outside CI (README).
+
+## pump_core with a MOS precharge and MOS clamps (F4)
+53. **The controller-like start bench ran into its 20-minute cap** (blk_pump_start, tt, first run
+    of the bench that mirrors ctrl_ch; a 60 us copy of the deck crowded its steps at 24.77 us,
+    in the phase 1 where vdc crossed 0.7 vbat). Cause, as far as seen: vhi was an ideal
+    comparison with no memory, so c_pre could stop and start again around the crossing (c_pre
+    stopping moves vdc by a few mV: XRpre2's 10 uA stops, XNpre drains x). The driver's vhi
+    comparator has hysteresis. Fix: the bench holds vhi once it has tripped (vdc only rises
+    through this start); the same 60 us then ran in 153 s.
+54. **Probes as B-sources made blk_pump 5.3 times slower** (blk_pump, tt, 30 us: 414 s with the
+    probes of every device of the core as about 1,400 B-source terms, 78 s without, the same
+    11,602 time points; the full run passed signoff's 20-minute cap). Cause: every B-source term
+    is evaluated with its derivatives at every Newton iteration. Fix: the benches save the
+    core's nodes and reduce them after the transient in nutmeg (vecmax/vecmin per term,
+    scripts/pump_probes.py writes those lines), which costs the simulation nothing.
