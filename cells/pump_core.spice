@@ -262,11 +262,14 @@ XMpre x_pre g_pre vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87
 * ^ W/L 3/1 at |Vgs| = vbat, saturated (doc/tables gmid, pfet L 1, |Vds| 1.5 V): 46 uA/um at
 *   2.7 V slow, 54 at 3.0 V tt, 57 at 3.3 V fast: ~140-170 uA at vdc = 0, ~100 uA near
 *   0.7 vbat (triode): 0.7 vbat into 810 pF in ~13 us, under two pump periods. Run:
-*   blk_pump_start (schematic) pre_ua 125 / 170 / 215 uA over the first 4.85 us at slow / tt /
-*   fast, 0.7 vbat reached 13.5 / 11.1 / 9.8 us after c_pre first rose
-XNpre2 x_pre cpre_i vdc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+*   blk_pump_start (schematic) pre_ua 125 / 170 / 214 uA over the first 4.85 us at slow / tt /
+*   fast, 0.7 vbat reached 13.6 / 11.2 / 9.9 us after c_pre first rose
+XNpre2 x_pre cpre_i vdc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ on at vdc below ~1.2 V (gate vbat; doc/tables gmid nfet L 0.5: ~240 uA/um saturated at
-*   Vgs 2.7 V slow); off with its gate at vss for any vdc (drain up to 7.5 V, Vgs <= 0)
+*   Vgs 2.7 V slow, about half at L 1); off with its gate at vss for any vdc (drain up to
+*   7.5 V, Vgs <= 0). L 1, not 0.5: its off-state leakage at vdc 7.4 V, 125 C is the larger part
+*   of what this path adds (blk_pump_step at fast, schematic: leak_mv 9.13 with L 1, 10.51 with
+*   L 0.5, 8.28 with the earlier PMOS and diode path, over 50 us on 810 pF)
 XPpre2 x_pre g_pre2 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ on at vdc above ~1 V (gate at vss, |Vgs| = x ~ vdc, well at vdc: no body effect); W 20
 *   keeps x - vdc (its x-side junction) under ~0.2 V at ~140 uA where XNpre2 fades (vdc

@@ -132,8 +132,9 @@ sim`` or ``make whole`` runs named in the README.
        doc/failures.md 52)
      - ctrl_bench (model of vhi and the precharge); blk_pump_start (pump_start);
        stress and stress_1v5 (pump_vmin, junction_fwd)
-     - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start and the stress rows: see
-       signoff/pending
+     - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start met at slow, tt and fast
+       with the bench that follows the controller's start (rise_min_mv 19.3 to 23.7,
+       schematic); the stress rows: see signoff/pending
    * - F2
      - the limit cycle at VREF 0.3 V is wider than the ramp-down band at fast
      - high
@@ -153,8 +154,10 @@ sim`` or ``make whole`` runs named in the README.
      - MOS switches for the precharge, the window clamps and the bridge's bootstrap refresh
      - junction_fwd (stress); blk_hbridge prints fwd_max_v
      - bridge done: MOS refresh, fwd_max_v 0.23 V at every corner (blk_hbridge, outside CI;
-       doc/failures.md 39-51); pump core open: its precharge diode and window clamps stay until
-       the redesign lands (doc/failures.md 33-36); junction_fwd outside CI (signoff/pending)
+       doc/failures.md 39-51); pump core: no p+/n-well diode left (MOS precharge and MOS
+       window clamps), but blk_pump_start still shows forward junctions of selector wells,
+       stack nodes and domain latch nodes, 0.94 to 1.17 V (doc/failures.md 55): open;
+       junction_fwd outside CI (signoff/pending)
    * - L1
      - reg_0v3's window depends on where the limit cycles fall
      - medium

@@ -66,7 +66,7 @@ machine, with its commit. The whole list of a run's rows and figures is
 | sinker_idle | <= 100 nA | 2.19 nA (fast) | schematic, CI |
 | cmp_offset: offset at 0.3 V, 8 mismatch samples | +-10 mV | -6.61 to +2.29 mV | schematic, CI |
 | pump_nonoverlap: shortest gap between groups | >= 10 ns | 37.8 ns (slow) | schematic, CI |
-| pump_start: 3x from VDC = 0 | rise >= 0 mV | no result (ngspice stops at 11 us) | schematic, CI (pending) |
+| pump_start: the controller's start from VDC = 0 (precharge and 1x, then 3x) | rise >= 0 mV | 19.3 mV (slow), 21.4 (tt), 23.7 (fast); the same runs show forward junctions up to 1.17 V and a node at -3.86 V inside the core (doc/failures.md 55) | schematic, CI |
 | ctrl_spice_bridge / start / rate: controller as transistors | 0 / <= 70 us / 10 +-0.1 us | 0 / 46.0 us (slow) / 10 us | extracted kit cells, CI |
 | ctrl_bench, ctrl_reset, ctrl_reset_state | 0 | 0 | RTL and gate netlist in Icarus, CI |
 | flow: route violations, slack slow / fast, derate | 0, >= 0, >= 0, >= 5 % | 0, 0.58 ns, 0.17 ns, 5 % | OpenROAD flow and OpenSTA, CI |
@@ -129,8 +129,8 @@ Measured on this machine, one ngspice thread a run:
 | reg_2v4 (whole driver, 1.15 ms) | the same at 2.4 V | 20.1 min at tt outside CI; did not finish in 30 minutes at slow in a sign-off run |
 | rampdown (whole driver, 1.15 ms) | 2.4 -> 0.3 V | 11.5 min at tt outside CI |
 | rampup, startup, stress | whole driver, 1.25 to 1.35 ms | did not finish in 30 minutes at tt outside CI |
-| blk_pump | pump_core in 1x, 2x, 3x | 5.1 to 6.1 min |
-| blk_pump_start | pump_core from empty capacitors | 0.3 to 2.3 min (stops at 11 us) |
+| blk_pump | pump_core in 1x, 2x, 3x; every device's stress from the saved nodes | 10.9 to 11.6 min (three corners at once on a loaded machine; 6.3 min at tt before the saved nodes, two runs at once) |
+| blk_pump_start | pump_core started as the controller starts it (precharge and 1x, then 3x) | 8.7 to 9.3 min (three corners at once, loaded machine) |
 | blk_ctrl_ch, blk_ctrl | controller as transistors, 50 ns step bound | 3.5 min, 1 min |
 | blk_vok_ramp | vlogic_ok and ls_up, logic rail ramped | 0.7 min |
 | blk_cmp (8 samples), blk_sink | blocks | 15 s each run |

@@ -355,3 +355,36 @@ one with delay lines. Its failures are kept here for the next attempt.
     is evaluated with its derivatives at every Newton iteration. Fix: the benches save the
     core's nodes and reduce them after the transient in nutmeg (vecmax/vecmin per term,
     scripts/pump_probes.py writes those lines), which costs the simulation nothing.
+55. **The controller-like start still drives junctions forward and nodes under ground**
+    (blk_pump_start, schematic with XNpre2 L 1, slow / tt / fast, after entries 53-54, with
+    rise_min_mv 19.3 / 21.4 / 23.7 mV, so the row pump_start is met: fwd_max_v 1.17 / 1.09 /
+    0.94 V, vmin_pump_v -2.02 / -3.29 / -3.86 V, vgb_max_v 4.94 / 5.28 / 5.72 V; 70 / 78 / 81
+    terms past a limit, named in each run's log). None of them is on the new precharge path
+    (x_pre, g_pre2, XPpre2's vdc well) or on the MOS clamps. At tt the 55 forward terms fall in
+    three groups: (a) selector wells lagging their terminals (20 terms, worst at23 over w_pa
+    1.09 V, vdc over w_bv 1.03 V, vbat over mcb 1.05 V): every cross-coupled max-selector is
+    open while its two terminals sit within |Vth| of each other, so in that window (a lift,
+    vdc passing vbat or mcb) only the junction moves the well (entry 35c); (b) internal nodes
+    of series PMOS stacks (13 terms, worst k1a 1.02 V over vbat, and k1a at -3.29 V, the
+    lowest node of the run): the 1/4 and 1/2 stacks of the ack NORs float when their upper
+    device is off, and the channel charge of a turning-off long PMOS lands on a few fF of
+    diffusion; (c) latch and gate nodes of the floating domains under their p-well or under
+    vss (19 terms, worst q_bv 0.76 V under lb; la itself 0.84 V under vss): the domain's low
+    rail is pulled under ground at a phase-1 edge (entry 35b). Tops and bottoms dip to -0.33 V
+    (at23, bt23, bb at tt; -0.40 V at fast). |Vgb| past 5 V is XPavh1 / XPbvh1 (gate on the
+    domain latch at la or lb, n-well w_av or w_bv at vdc): 5.28 V at tt, 5.72 V at fast, with
+    vdc at 4.7 / 5.2 V at the end of the run. Open: the rows pump_start_vmin and pump_start_fwd
+    are not added (they fail at every corner); the wells need a selector with no dead zone or a
+    drive that lifts them with their terminals, the acks a form without floating stacks, and
+    the hold PMOS of the vdc switches a well or gate that stays within 5 V of its gate.
+56. **blk_pump's own sequence overstresses the A1 top's devices at fast** (blk_pump, fast,
+    schematic: vgs_top_max_v 5.56 V at XPpa1/XPpa2's well, vmim_top_max_v 5.20 V across XCma;
+    4.89 V and 4.69 V at tt; vgb_max_v 6.68 V at XPpah1). Cause: the bench enters 2x from
+    vdc = 1.09 V (after eight 1x cycles from 0.6 V), below the controller's 0.7 vbat gate,
+    which leaves A1 reversed (F3); blk_pump_start, which follows the controller, keeps the
+    same devices at 4.26-4.63 V and 2.85-3.50 V. The B bottom also falls to -0.68 V at tt in
+    blk_pump's first 1x transfers from vdc = 0.6 V: the 1x top path (XMbv and the NMOS pair)
+    is stronger than the 6 um bottom switch, so bb = -(vbat - vdc) R_b/(R_t + R_b). Open: the
+    sequence is kept so that C_eff stays comparable with earlier revisions; a 1x transfer
+    into a low vdc needs its current limited (or a far stronger bottom switch) to keep bb
+    above -0.3 V.
