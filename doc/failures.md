@@ -420,3 +420,16 @@ one with delay lines. Its failures are kept here for the next attempt.
     sequence is kept so that C_eff stays comparable with earlier revisions; a 1x transfer
     into a low vdc needs its current limited (or a far stronger bottom switch) to keep bb
     above -0.3 V.
+## whole driver with the pump core of entries 56-59
+60. **At slow the P-side high side turned off about 320 us into polarity A** (reg_2v4 at slow,
+    schematic, the revision before the merge of the MOS-precharge core: bridge_2v4 -7.78 %,
+    polarity_dc_2v4 -6.10 %, polarity_pos_2v4 +89.5 %; OUTP decayed through the LC cell's
+    10 MOhm; met at tt and fast; blk_hbridge at slow held its high sides, -3.06 %). Cause not
+    isolated: the diagnostic copy of reg_2v4 (the P leg's latch, gate, bootstrap and input
+    nodes saved) was cut off with the machine before it finished, and on the merged core the
+    same copy at slow holds the high side (bt - outp at least 2.29 V and q, g with it over
+    polarity A; bt - rb at most 0.2 mV, so no reset input moved) with bridge_2v4 -3.06 %,
+    polarity_pos_2v4 +100.01 %. The merged core makes far fewer edges on vdc (154 time points per
+    pump period against 317-504), which points at the old core's kicks on vdc or on the cell
+    supply, but that is not shown. Fix: none in the bridge; the rows are met at slow with the
+    merged core (signoff sim of reg_2v4 at slow, schematic) and CI judges them at every corner.
