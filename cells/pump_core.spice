@@ -341,6 +341,13 @@ XPwav1 w_av vdc mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0
 XPwav2 w_av mca vdc w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_av = max(mca, vdc): n-well of the gate-drive PMOS below, which touch both mca and the gate
 *   (the switch itself keeps m_av, which can sit below mca in 1x/2x and would forward-bias them)
+XPkav1 w_av g_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPkav2 m_av g_av vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ keepers, on with the switch (gate g_av at la): in a 2x transfer at1 = vdc and mca = at1, so
+*   both selectors above see Vgs = 0 and their wells float; leakage then takes them below their
+*   p+ (a forward junction) and pdg_av, which rests at w_av, turns XPavd on against the on-drive,
+*   charging la (doc/failures.md 61). Each keeper ties its well to the input it equals while the
+*   switch is on, so it carries leakage only; off, its gate stands at mca or vdc.
 XDnav vss m_av sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwav vss w_av sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
 * ^ n-well to substrate of the two selector wells (~15 x 10 um, ~10 x 6 um)
@@ -379,6 +386,10 @@ XPpa2 m_pa at1 at23 m_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XPwpa1 w_pa at23 mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPwpa2 w_pa mca at23 w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_pa = max(mca, at23): n-well of the gate-drive PMOS
+XPkpa1 w_pa g_pa mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPkpa2 m_pa g_pa at1 m_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ keepers as for t_avdc: with par on, at23 = at1 = mca in both phases of 3x, so w_pa and m_pa
+*   would float (a 3x transfer at vdc 6.8 V lost 0.9 V of domain A's bootstrap in 3 us that way)
 XDnpa vss m_pa sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwpa vss w_pa sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
 * ^ n-well to substrate (estimated as for t_avdc)
@@ -452,6 +463,9 @@ XPbv2 m_bv bt1 vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XPwbv1 w_bv vdc mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPwbv2 w_bv mcb vdc w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_bv = max(mcb, vdc): n-well of the gate-drive PMOS
+XPkbv1 w_bv g_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPkbv2 m_bv g_bv vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ keepers as for t_avdc: in a 1x or 3x transfer bt1 = vdc = mcb
 XDnbv vss m_bv sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwbv vss w_bv sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
 XLbv q_bv qb_bv mcb lb pc_latch

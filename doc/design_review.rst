@@ -36,14 +36,15 @@ sim`` or ``make whole`` runs named in the README.
        next transfer
      - tests/ctrl_r2_tb.sv; ctrl_bench (tests/ctrl_tb.sv); planted fault logic_decision_edge;
        ripple and regulation rows
-     - met in logic (ctrl_r2_tb, ctrl_bench 0 failures, fault caught, CI); regulation_1v5 in
-       CI; regulation_2v4 and ripple outside CI (signoff/pending)
+     - met in logic (ctrl_r2_tb, ctrl_bench 0 failures, fault caught, CI); regulation_1v5,
+       regulation_2v4 and ripple met in CI at every corner
    * - R3
      - top-plate switches have no fixed higher terminal
      - high
-     - max-selector n-wells and off-levels; min-selector p-wells
+     - max-selector n-wells and off-levels; min-selector p-wells; a keeper on each selector
+       well whose two inputs are equal while its switch conducts (doc/failures.md 61)
      - blk_pump_step; stress (well and junction forward bias, junction_fwd)
-     - block bench in CI; stress is outside CI (signoff/pending)
+     - block bench in CI; stress is outside CI and misses junction_fwd (signoff/pending)
    * - R4
      - flying caps reverse; drivers across them collapse
      - high
@@ -55,7 +56,7 @@ sim`` or ``make whole`` runs named in the README.
      - high
      - built-in detector threshold, SR latch cleared by the stop comparison, coarse and fine sink
      - blk_sink, blk_sink_steps, sinker_idle; rampdown
-     - sinker_idle met in CI; rampdown outside CI (signoff/pending)
+     - sinker_idle and rampdown met in CI at every corner
    * - R6
      - logic-rail extremes: random latch states, kicks above 1.98 V
      - high
@@ -76,7 +77,7 @@ sim`` or ``make whole`` runs named in the README.
      - medium
      - pairs sized from pair figures; sigma(Vos) budget 3 mV
      - cmp_offset (8 fixed-seed samples); regulation_0v3_mismatch
-     - cmp_offset in CI; regulation_0v3_mismatch outside CI (signoff/pending)
+     - cmp_offset and regulation_0v3_mismatch (10 fixed-seed samples at tt) met in CI
    * - R9
      - dead time from delay cells, driver skew
      - high
@@ -110,7 +111,7 @@ sim`` or ``make whole`` runs named in the README.
      - high
      - regulation benches print the mean and each half's mean
      - polarity_* rows at 1.5 and 2.4 V
-     - at 1.5 V in CI at every corner (reg_1v5); at 2.4 V outside CI (reg_2v4)
+     - met in CI at every corner at 1.5 V (reg_1v5) and 2.4 V (reg_2v4)
    * - S4
      - safe state released before the level shifters work
      - high
@@ -141,7 +142,7 @@ sim`` or ``make whole`` runs named in the README.
      - regulation comparator with a smaller hysteresis (wh=0.7: 14.0 mV at 0.3 V, fast, against
        29.7 mV); rampdown records 1.05 ms after the step and takes the last entry into the band
      - blk_cmp (hysteresis_mv_0v3); rampdown
-     - blk_cmp in CI; rampdown outside CI (signoff/pending)
+     - blk_cmp and rampdown met in CI at every corner; regulation_0v3 met in CI
    * - F3
      - a 2x entry below VBAT overstresses XPsa1's gate and XCma
      - high
@@ -164,7 +165,7 @@ sim`` or ``make whole`` runs named in the README.
      - the regulation mean is taken over whole limit cycles (first to last upward crossing of
        the window's mean)
      - benches/reg.inc
-     - built; reg_0v3 outside CI
+     - built; reg_0v3 in CI at every corner
    * - L2
      - MIM plate order differs between cells
      - low
@@ -176,7 +177,7 @@ sim`` or ``make whole`` runs named in the README.
      - medium
      - the benches feed the cell through 4 Ohm and 2 nH; 100 pF of MIM decoupling in the macro
      - reg_1v5 and reg_2v4 print vbat_bounce_mv
-     - reg_1v5 in CI (figure printed, no row)
+     - reg_1v5 and reg_2v4 in CI (figure printed, no row)
    * - L4
      - the transistor controller stepped over a pump edge (trtol 20)
      - medium
@@ -187,6 +188,6 @@ sim`` or ``make whole`` runs named in the README.
    * - L5
      - stale comments in pump_core
      - low
-     - to be rewritten with the core's redesign
+     - rewritten with the core's redesign (MOS precharge, MOS window clamps, well keepers)
      - reading
-     - open: the core of this revision is the one reviewed (doc/failures.md 33-36)
+     - done: the comments describe the core as built
