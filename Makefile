@@ -1,6 +1,6 @@
 # Agalume LC lens driver: build and check.
 #   make sim     the main job: the whole driver at typical, VREF 1.5 V (figures + plot)
-#   make whole   every whole-driver bench at one corner (CORNER=tt), outside CI
+#   make whole   every whole-driver bench at one corner (CORNER=tt)
 #   make check   everything from source, the short tests and signoff on each configuration
 SHELL := /bin/bash
 export TMPDIR := /tmp
@@ -60,16 +60,16 @@ sim: ctrl
 	$(SIGNOFF) sim signoff/agalume.toml reg_1v5 --corner tt --out build/signoff/sim
 	$(PYTHON) scripts/plot_sim.py build/signoff/sim/spec/reg_1v5/tt/reg.raw build/sim_reg_1v5.png
 
-# ---------------------------------------------------------------- whole-driver runs outside CI
-# Every whole-driver deck at one corner (CORNER=tt by default), one signoff sim each, as many at
-# once as the machine has cores; the figures go to build/whole/BENCH.log. The benches are those
-# of signoff/whole/agalume_whole.toml, which CI does not run (their rows are in signoff/pending).
+# ---------------------------------------------------------------- whole-driver runs at one corner
+# Every whole-driver bench at one corner (CORNER=tt by default), one signoff sim each, as many at
+# once as the machine has cores; the figures go to build/whole/BENCH.log. CI runs the same
+# benches at every corner of their rows (make check).
 CORNER ?= tt
-WHOLE := rampup startup startup_late startup_early step0v9 stress stress_1v5
+WHOLE := reg_1v5 reg_2v4 reg_0v3 rampdown rampup startup startup_late startup_early step0v9 stress stress_1v5
 whole: ctrl
 	@mkdir -p build/whole
 	@printf '%s\n' $(WHOLE) | xargs -P $$(nproc) -I{} sh -c \
-	  '$(SIGNOFF) sim signoff/whole/agalume_whole.toml {} --corner $(CORNER) --out build/whole/{} > build/whole/{}.log 2>&1; \
+	  '$(SIGNOFF) sim signoff/agalume.toml {} --corner $(CORNER) --samples 0 --out build/whole/{} > build/whole/{}.log 2>&1; \
 	   echo "{}: exit $$?"; grep -h "^row " build/whole/{}.log'
 
 # ---------------------------------------------------------------- gm/ID and delay tables

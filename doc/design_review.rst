@@ -28,7 +28,9 @@ sim`` or ``make whole`` runs named in the README.
      - divider 35 MOhm MIM-compensated; C_eff 30 pF in 3x; reservoir 800 pF effective; sinker
        idle <= 20 nA; precharge of VDC toward the cell
      - locked row rampup (benches/rampup.sp, every corner at 2.7 V); blk_div; sinker_idle
-     - open: rampup is a whole-driver run outside CI (signoff/pending). sinker_idle met in CI
+     - rampup met at slow, tt and fast: 686, 706 and 736 us (outside CI (signoff/whole by signoff sim, schematic, this revision); doc/failures.md 61);
+       open: the row names the extracted pump core and runs outside CI (signoff/pending).
+       sinker_idle met in CI
    * - R2
      - decision latency lets one extra packet through
      - high
@@ -63,15 +65,16 @@ sim`` or ``make whole`` runs named in the README.
      - vlogic_ok forces the safe state; reset = !en or !vlogic_ok; cascoded ls_up input; ls_down
        through kit buffers
      - blk_vok_ramp (vok_margin); startup_late, startup_early; rating_core
-     - vok_margin in CI; the whole-driver start-ups and rating_core outside CI; the kit cells
-       on a 1.98 V rail overshoot it by a few mV (signoff/pending)
+     - vok_margin met in CI; startup_late and startup_early met at every corner outside CI (signoff/whole by signoff sim, schematic, this revision);
+       rating_core missed at fast, 2.065 V: the kit output buffers of t_abb and t_abot on the
+       1.98 V rail (doc/failures.md 62, signoff/pending)
    * - R7
      - a bootstrap refresh diode over its rating
      - medium
      - the bridge's refresh diodes are gone (MOS refresh, F4); rating_diode judges the diodes
        left in the pump core
      - stress (diode_margin_v)
-     - outside CI (signoff/pending)
+     - rating_diode met at every corner (margin 0.90 V at fast) outside CI (signoff/whole by signoff sim, schematic, this revision)
    * - R8
      - offset budget from the per-device mismatch figure
      - medium
@@ -90,22 +93,24 @@ sim`` or ``make whole`` runs named in the README.
      - controller co-simulated in the whole-driver decks (d_cosim, Icarus); ls_up with 13 MOS;
        one solver setting; bench times recorded
      - README bench table; points_per_period printed by the regulation benches
-     - open: a 1.15 ms whole-driver run takes 13 to 20 minutes on one thread (target 3), so
-       CI runs reg_1v5 only; the pump core's control logic sets most of the time
-       points (profile in doc/failures.md)
+     - open: 59 to 154 time points per pump period (budget 250), but a 1.15 ms run still takes
+       3.4 to 9.7 minutes (target 3): the cost is now per time point, set by the device count
+       (README); CI runs reg_1v5, reg_2v4, reg_0v3 and rampdown at every corner, the start-up,
+       ramp-up, step and stress benches run outside CI for the CI budget (signoff/pending)
    * - S1
      - reservoir MIM over its 5 V range
      - high
      - two series banks, midpoint held at VDC/2 by the divider
      - rating_mim (stress)
-     - outside CI (signoff/pending)
+     - met at every corner (3.75 V at fast) outside CI (signoff/whole by signoff sim, schematic, this revision)
    * - S2
      - precharge to the cell overshoots the bottom of 2x
      - high
      - precharge only while 2x or 3x is wanted, VDC below 0.7 VBAT (vhi) and below target;
        stops at once (not at a clock) when vhi or the regulation comparator rises
      - step0v9_peak, step0v9_settle; ctrl_bench models the precharge
-     - logic in CI; step0v9 outside CI (signoff/pending)
+     - logic in CI; step0v9_peak and step0v9_settle met at every corner (95.1 mV and 66.1 us
+       worst, tt) outside CI (signoff/whole by signoff sim, schematic, this revision)
    * - S3
      - DC or 500 Hz passes the bridge rows
      - high
@@ -117,7 +122,7 @@ sim`` or ``make whole`` runs named in the README.
      - high
      - vlogic_ok trips above the lowest rail at which ls_up resolves
      - vok_margin (blk_vok_ramp); startup_late
-     - vok_margin in CI; startup_late outside CI
+     - vok_margin met in CI; startup_late met at every corner outside CI (signoff/whole by signoff sim, schematic, this revision)
    * - S5
      - controller sealed in one channel
      - medium
@@ -135,7 +140,9 @@ sim`` or ``make whole`` runs named in the README.
        stress and stress_1v5 (pump_vmin, junction_fwd)
      - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start met at slow, tt and fast
        with the bench that follows the controller's start (rise_min_mv 19.3 to 23.7,
-       schematic); the stress rows: see signoff/pending
+       schematic); stress and stress_1v5 at slow, tt and fast (outside CI, signoff/whole,
+       schematic): pump_vmin -1.04 to -1.72 V and junction_fwd 0.91 to 1.18 V missed, open
+       (signoff/pending)
    * - F2
      - the limit cycle at VREF 0.3 V is wider than the ramp-down band at fast
      - high
@@ -148,17 +155,20 @@ sim`` or ``make whole`` runs named in the README.
      - high
      - as F1; blk_pump probes every device on a flying-capacitor top
      - stress_1v5 (start at 1.5 V, every entry); blk_pump vtop figures
-     - see signoff/pending
+     - stress_1v5 at slow, tt and fast (outside CI, signoff/whole, schematic): rating_mim_1v5
+       met (3.89 V at fast); rating_gate_1v5 missed, 7.28 to 7.80 V, on the gate-drive PMOS of
+       the vdc switches (doc/failures.md 55), not on a flying-capacitor top: open
    * - F4
      - forward-biased p+/n-well diodes are substrate PNP emitters
      - high
      - MOS switches for the precharge, the window clamps and the bridge's bootstrap refresh
      - junction_fwd (stress); blk_hbridge prints fwd_max_v
-     - bridge done: MOS refresh, fwd_max_v 0.23 V at every corner (blk_hbridge, outside CI;
+     - bridge done: MOS refresh, fwd_max_v 0.23 V at every corner (blk_hbridge;
        doc/failures.md 39-51); pump core: no p+/n-well diode left (MOS precharge and MOS
-       window clamps), but blk_pump_start still shows forward junctions of selector wells,
-       stack nodes and domain latch nodes, 0.94 to 1.17 V (doc/failures.md 58): open;
-       junction_fwd outside CI (signoff/pending)
+       window clamps) and the selector wells that tie are held by keepers (doc/failures.md
+       61), but the stress runs still show forward junctions of selector wells, stack nodes
+       and domain latch nodes at the lifts, 0.91 to 1.13 V at slow, tt and fast
+       (doc/failures.md 58): open; junction_fwd outside CI (signoff/pending)
    * - L1
      - reg_0v3's window depends on where the limit cycles fall
      - medium
