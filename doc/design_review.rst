@@ -9,8 +9,7 @@ is lost; medium: a figure or a corner is at risk; low: run time, clarity), the f
 design (or why none), the bench, row or test that covers it, and its status. "Met" stands only
 where that run was made and met its figure; the runs are named, and every figure is from the
 schematic netlists (no block is drawn yet). Open items are also in signoff/pending, which CI
-prints. CI = the sign-off run of ``make check`` on this revision; "outside CI" = ``signoff
-sim`` or ``make whole`` runs named in the README.
+prints. CI = the sign-off run of ``make check`` on this revision (README names the run).
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +27,9 @@ sim`` or ``make whole`` runs named in the README.
      - divider 35 MOhm MIM-compensated; C_eff 30 pF in 3x; reservoir 800 pF effective; sinker
        idle <= 20 nA; precharge of VDC toward the cell
      - locked row rampup (benches/rampup.sp, every corner at 2.7 V); blk_div; sinker_idle
-     - rampup met at slow, tt and fast: 686, 706 and 736 us (outside CI (signoff/whole by signoff sim, schematic, this revision); doc/failures.md 61);
-       open: the row names the extracted pump core and runs outside CI (signoff/pending).
+     - rampup met at slow, tt and fast: 686, 706 and 736 us in CI (doc/failures.md 61);
+       open: the row names the extracted pump core, which is not drawn yet (signoff/pending,
+       pump_core-layout).
        sinker_idle met in CI
    * - R2
      - decision latency lets one extra packet through
@@ -46,7 +46,7 @@ sim`` or ``make whole`` runs named in the README.
      - max-selector n-wells and off-levels; min-selector p-wells; a keeper on each selector
        well whose two inputs are equal while its switch conducts (doc/failures.md 61)
      - blk_pump_step; stress (well and junction forward bias, junction_fwd)
-     - block bench in CI; stress is outside CI and misses junction_fwd (signoff/pending)
+     - block bench in CI; stress in CI misses junction_fwd (signoff/pending)
    * - R4
      - flying caps reverse; drivers across them collapse
      - high
@@ -65,7 +65,7 @@ sim`` or ``make whole`` runs named in the README.
      - vlogic_ok forces the safe state; reset = !en or !vlogic_ok; cascoded ls_up input; ls_down
        through kit buffers
      - blk_vok_ramp (vok_margin); startup_late, startup_early; rating_core
-     - vok_margin met in CI; startup_late and startup_early met at every corner outside CI (signoff/whole by signoff sim, schematic, this revision);
+     - vok_margin met in CI; startup_late and startup_early met at every corner in CI;
        rating_core missed at fast, 2.065 V: the kit output buffers of t_abb and t_abot on the
        1.98 V rail (doc/failures.md 62, signoff/pending)
    * - R7
@@ -74,7 +74,7 @@ sim`` or ``make whole`` runs named in the README.
      - the bridge's refresh diodes are gone (MOS refresh, F4); rating_diode judges the diodes
        left in the pump core
      - stress (diode_margin_v)
-     - rating_diode met at every corner (margin 0.90 V at fast) outside CI (signoff/whole by signoff sim, schematic, this revision)
+     - rating_diode met at every corner (margin 0.90 V at fast) in CI
    * - R8
      - offset budget from the per-device mismatch figure
      - medium
@@ -93,16 +93,17 @@ sim`` or ``make whole`` runs named in the README.
      - controller co-simulated in the whole-driver decks (d_cosim, Icarus); ls_up with 13 MOS;
        one solver setting; bench times recorded
      - README bench table; points_per_period printed by the regulation benches
-     - open: 59 to 154 time points per pump period (budget 250), but a 1.15 ms run still takes
-       3.4 to 9.7 minutes (target 3): the cost is now per time point, set by the device count
-       (README); CI runs reg_1v5, reg_2v4, reg_0v3 and rampdown at every corner, the start-up,
-       ramp-up, step and stress benches run outside CI for the CI budget (signoff/pending)
+     - open: 55 to 153 time points per pump period (budget 250) and every whole-driver bench in
+       CI, but a 1.15 ms run takes 2.3 to 4.9 minutes (target 3) and the CI about 180
+       CPU-minutes (aim 150): the cost is now per time point, set by the device count (README);
+       and the loose options of that one setting can flip a weak latch of the pump core inside
+       one step (doc/failures.md 63, signoff/pending whole-driver-solver)
    * - S1
      - reservoir MIM over its 5 V range
      - high
      - two series banks, midpoint held at VDC/2 by the divider
      - rating_mim (stress)
-     - met at every corner (3.75 V at fast) outside CI (signoff/whole by signoff sim, schematic, this revision)
+     - met at every corner (3.75 V at fast) in CI
    * - S2
      - precharge to the cell overshoots the bottom of 2x
      - high
@@ -110,7 +111,7 @@ sim`` or ``make whole`` runs named in the README.
        stops at once (not at a clock) when vhi or the regulation comparator rises
      - step0v9_peak, step0v9_settle; ctrl_bench models the precharge
      - logic in CI; step0v9_peak and step0v9_settle met at every corner (95.1 mV and 66.1 us
-       worst, tt) outside CI (signoff/whole by signoff sim, schematic, this revision)
+       worst, tt) in CI
    * - S3
      - DC or 500 Hz passes the bridge rows
      - high
@@ -122,7 +123,7 @@ sim`` or ``make whole`` runs named in the README.
      - high
      - vlogic_ok trips above the lowest rail at which ls_up resolves
      - vok_margin (blk_vok_ramp); startup_late
-     - vok_margin met in CI; startup_late met at every corner outside CI (signoff/whole by signoff sim, schematic, this revision)
+     - vok_margin met in CI; startup_late met at every corner in CI
    * - S5
      - controller sealed in one channel
      - medium
@@ -140,8 +141,7 @@ sim`` or ``make whole`` runs named in the README.
        stress and stress_1v5 (pump_vmin, junction_fwd)
      - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start met at slow, tt and fast
        with the bench that follows the controller's start (rise_min_mv 19.3 to 23.7,
-       schematic); stress and stress_1v5 at slow, tt and fast (outside CI, signoff/whole,
-       schematic): pump_vmin -1.04 to -1.72 V and junction_fwd 0.91 to 1.18 V missed, open
+       schematic); stress and stress_1v5 at slow, tt and fast (in CI): pump_vmin -1.04 to -1.72 V and junction_fwd 0.91 to 1.18 V missed, open
        (signoff/pending)
    * - F2
      - the limit cycle at VREF 0.3 V is wider than the ramp-down band at fast
@@ -155,7 +155,7 @@ sim`` or ``make whole`` runs named in the README.
      - high
      - as F1; blk_pump probes every device on a flying-capacitor top
      - stress_1v5 (start at 1.5 V, every entry); blk_pump vtop figures
-     - stress_1v5 at slow, tt and fast (outside CI, signoff/whole, schematic): rating_mim_1v5
+     - stress_1v5 at slow, tt and fast (in CI): rating_mim_1v5
        met (3.89 V at fast); rating_gate_1v5 missed, 7.28 to 7.80 V, on the gate-drive PMOS of
        the vdc switches (doc/failures.md 55), not on a flying-capacitor top: open
    * - F4
@@ -168,7 +168,7 @@ sim`` or ``make whole`` runs named in the README.
        window clamps) and the selector wells that tie are held by keepers (doc/failures.md
        61), but the stress runs still show forward junctions of selector wells, stack nodes
        and domain latch nodes at the lifts, 0.91 to 1.13 V at slow, tt and fast
-       (doc/failures.md 58): open; junction_fwd outside CI (signoff/pending)
+       (doc/failures.md 58): open; junction_fwd in CI (signoff/pending)
    * - L1
      - reg_0v3's window depends on where the limit cycles fall
      - medium

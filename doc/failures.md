@@ -435,30 +435,30 @@ one with delay lines. Its failures are kept here for the next attempt.
     merged core (signoff sim of reg_2v4 at slow, schematic) and CI judges them at every corner.
 61. **VDC collapsed from 6.8 to 3.3 V inside one 3x transfer** (rampup at tt, 2.7 V cell, and
     startup_late at tt, schematic, whole-driver decks with benches/opts.inc, `make whole` on the
-    core of entries 56-59: rampup had not settled at 1.25 ms, 6.906 V at the end; startup_late fell
-    from 5.65 to 3.33 V at 587 us and still settled, at 956 us). A copy of rampup with the pump
-    lines and core nodes saved (620 to 690 us, not committed) showed every latch of both floating
-    domains flip inside one 10 ns time step at 677.82 us, after a 0.7 us step, with every set and
-    reset input quiet: both c_top switches came on in the 3x transfer and emptied VDC into the
-    cell. The same copy at reltol 1e-4 has no flip (4753 time points against 1884) and a copy of
-    rampup at chgtol 1e-14 settled at 756 us; itl4 = 40 changed nothing. The tight run shows the
-    physical part: 1.5 us into a 3x transfer at VDC 6.8 V, domain A's bootstrap (mca - la) shrank
-    from 2.75 to 1.8 V within 3 us. A 3x deck of pump_core alone (VDC held at 6.8 V, vbat 2.7 V,
-    reltol 1e-4, 32 us, not committed) reproduced it. Cause: with par on, at23 = at1 = mca, so
-    both PMOS of the w_pa max-selector sit at Vgs = 0 and the well sinks by leakage to 0.77 V under
-    mca (its p+ forward); pdg_pa, which rests at w_pa, then turns XPpad on against the on-drive
-    XNpad, and that current charges la. With half the domain supply left, the loose solver landed
-    the latches in the other state. The same tie leaves w_bv and m_bv floating in 1x and 3x
-    transfers (bt1 = vdc = mcb), m_pa in 3x, w_av and m_av in 2x. Fix (pump_core): a keeper PMOS
-    on each of these six wells, gated by its switch's own gate, so that it conducts only while the
-    switch is on and ties the well to the input it then equals (it carries leakage only); in the
-    3x deck la then stays at 1.935 V through the transfer.
-    Results with the keepers (signoff sim, schematic, default whole-driver options): rampup
-    settles at 686, 706 and 736 us at slow, tt and fast (2.7 V cell), startup_late at 976, 776
-    and 676 us, and no 10 us window of startup_late at tt loses more than 0.1 V; reg_2v4 at fast
-    met every row (91.9 time points per pump period); blk_pump gives C_eff 28.6 to 28.9 pF in
-    3x and the same 37.8 to 38.1 ns gaps as before. The solver options are unchanged: the loose run flipped the latches
-    only after the circuit had taken away half of their supply.
+    core of entries 56-59: rampup had not settled at 1.25 ms, 6.906 V at the end; startup_late
+    fell from 5.65 to 3.33 V at 587 us and still settled, at 956 us). A copy of rampup with the
+    pump lines and core nodes saved (620 to 690 us, not committed) showed every latch of both
+    floating domains flip inside one 10 ns time step at 677.82 us, after a 0.7 us step, with every
+    set and reset input quiet: both c_top switches came on in the 3x transfer and emptied VDC into
+    the cell. The same copy at reltol 1e-4 has no flip (4753 time points against 1884) and copies
+    of rampup settled at 756 us at chgtol 1e-14 and at 826 us at reltol 1e-4 (19 minutes); itl4 =
+    40 changed nothing. The tight run shows the physical part: 1.5 us into a 3x transfer at VDC
+    6.8 V, domain A's bootstrap (mca - la) shrank from 2.75 to 1.8 V within 3 us. A 3x deck of
+    pump_core alone (VDC held at 6.8 V, vbat 2.7 V, reltol 1e-4, 32 us, not committed) reproduced
+    it. Cause: with par on, at23 = at1 = mca, so both PMOS of the w_pa max-selector sit at Vgs = 0
+    and the well sinks by leakage to 0.77 V under mca (its p+ forward); pdg_pa, which rests at
+    w_pa, then turns XPpad on against the on-drive XNpad, and that current charges la. With half
+    the domain supply left, the loose solver landed the latches in the other state. The same tie
+    leaves w_bv and m_bv floating in 1x and 3x transfers (bt1 = vdc = mcb), m_pa in 3x, w_av and
+    m_av in 2x. Fix (pump_core): a keeper PMOS on each of these six wells, gated by its switch's
+    own gate, so that it conducts only while the switch is on and ties the well to the input it
+    then equals (it carries leakage only); in the 3x deck la then stays at 1.935 V through the
+    transfer. Results with the keepers (signoff sim, schematic, default whole-driver options):
+    rampup settles at 686, 706 and 736 us at slow, tt and fast (2.7 V cell), startup_late at 976,
+    776 and 676 us, and no 10 us window of startup_late at tt loses more than 0.1 V; reg_2v4 at
+    fast met every row (91.9 time points per pump period); blk_pump gives C_eff 28.6 to 28.9 pF in
+    3x and the same 37.8 to 38.1 ns gaps as before. The solver options are unchanged (but see
+    entry 63: a flip with no droop).
 62. **A 1.8 V device sees 2.065 V at fast** (stress and stress_1v5 at fast, schematic, this
     revision: rating_core 2.065 and 2.072 V against 1.98 V; 1.88 V at tt, 1.80 V at slow). The
     devices are those of the controller's kit output buffers of t_abb and t_abot, which drive the
@@ -467,3 +467,18 @@ one with delay lines. Its failures are kept here for the next attempt.
     80 mV at tt within the rails' margin there. Cause not isolated: the edges of those two ls_up
     outputs (the A bottom's 5 V swing) kick back into their inputs, which points at the input
     device's gate-drain coupling in ls_up. Open (signoff/pending).
+63. **A latch of the pump core flipped inside one time step with its supply intact** (reg_2v4 at
+    tt in the CI run of this revision, schematic: ripple 326 mV and vbat bounce 26.6 mV against
+    135-177 mV and 8.6-11.3 mV at slow and fast; every row met). A copy with the pump lines saved
+    (990 to 1040 us, default options, not committed) shows at 1017.32 us, in a 4 ns step after a
+    0.3 us one, the t_avdc latch of domain A flip (q_av from la to mca) in the middle of a 3x
+    transfer with every set and reset input quiet and mca - la = 3.05 V, and the flying-capacitor
+    nodes all jump 0.2 to 0.5 V in that one step. A1's top then runs to VDC through the 2x switch:
+    VDC loses 149 mV in that transfer and 134 mV more as the next phase 1 begins. The same copy at
+    reltol 1e-4 has no flip there, and the whole reg_2v4 deck at tt at reltol 1e-4 (signoff sim,
+    230 time points per pump period, about 11 minutes) gives ripple 153.6 mV, vbat bounce 10.4 mV,
+    +1.7 mV, -3.08 %, every row met. So the solver options of benches/opts.inc (reltol 1e-3,
+    chgtol 1e-13, chosen in entry 53 for run time) can still land the weak domain latches in the
+    other state; chgtol 1e-14 costs about 1.4 times the run time (entry 61), over the CI budget.
+    Open: a latch that the time-step control sees (or that its inputs keep forcing), or a solver
+    setting that excludes such flips within the budget (signoff/pending, whole-driver-solver).
