@@ -347,7 +347,8 @@ XPkav2 m_av g_av vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=
 *   both selectors above see Vgs = 0 and their wells float; leakage then takes them below their
 *   p+ (a forward junction) and pdg_av, which rests at w_av, turns XPavd on against the on-drive,
 *   charging la (doc/failures.md 61). Each keeper ties its well to the input it equals while the
-*   switch is on, so it carries leakage only; off, its gate stands at mca or vdc.
+*   switch is on, so it carries leakage only (hence the smallest device); off, its gate
+*   stands at mca or vdc.
 XDnav vss m_av sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwav vss w_av sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
 * ^ n-well to substrate of the two selector wells (~15 x 10 um, ~10 x 6 um)
