@@ -9,7 +9,9 @@ vlb vlb 0 {vlogic}
 vref vref_src 0 pwl(0 0 50u 0 50.1u 2.4)
 .include benches/drive.inc
 .save v(vdc)
-.tran 20n 1.25m 0 1u
+* ends 50 us past the row's 1000 us (from the step at 50 us): a later settling fails, and a
+* settling at ~0.7 ms stays in the band for ~0.35 ms of record
+.tran 20n 1.1m 0 1u
 .control
 run
 wrdata vdc.txt v(vdc)

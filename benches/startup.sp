@@ -9,7 +9,9 @@ vlb vlb 0 {vlogic}
 vref vref_src 0 2.4
 .include benches/drive.inc
 .save v(vdc)
-.tran 20n 1.35m 0 1u
+* ends 100 us past the row's 1100 us: a later settling fails; a settling at 0.45-0.8 ms stays
+* in the band for 0.4 ms or more of record
+.tran 20n 1.2m 0 1u
 .control
 run
 wrdata vdc.txt v(vdc)

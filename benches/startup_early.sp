@@ -9,7 +9,8 @@ vlb vlb 0 {vlogic}
 vref vref_src 0 2.4
 .include benches/drive.inc
 .save v(vdc) i(vlog)
-.tran 20n 1.55m 0 1u
+* ends 100 us past the row's 1300 us: a later settling fails
+.tran 20n 1.4m 0 1u
 .control
 run
 wrdata vdc.txt v(vdc)

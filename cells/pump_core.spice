@@ -334,9 +334,13 @@ XDab q_ab g_abb mca la pc_inv wn=0.42 lnm=1 wp=4
 XMabb at1 g_abb bb mca sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ in the 3x series path: ~0.5 kOhm
 
-* -- t_avdc: A1 top to vdc; own well m_av = max(at1, vdc) (|at1 - vdc| <= 4.8 V at the gates)
+* -- t_avdc: A1 top to vdc; own well m_av = max(at1, vdc). XPav2, which takes m_av to vdc, has its
+*    gate on the domain's top mca, not on at1: when a 3x transfer ends and the bottom falls, at1
+*    sits at (vdc - vbat)/2, so vdc - at1 = (vdc + vbat)/2 reached 5.17 V (doc/failures.md 64);
+*    mca stays within 0.8 V of at1 and within 4.5 V of vdc, so XPav2 still conducts when vdc
+*    is the higher and stays near Vgs = 0 (|Vgs| < 0.7 V) when at1 is the higher
 XPav1 m_av vdc at1 m_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPav2 m_av at1 vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPav2 m_av mca vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPwav1 w_av vdc mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPwav2 w_av mca vdc w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_av = max(mca, vdc): n-well of the gate-drive PMOS below, which touch both mca and the gate
@@ -358,11 +362,14 @@ XNav2 q_av rw_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.1
 XNav3 q_av rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNavd g_av q_av la la sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ on: gate to la (slow, ~30 uA); drain takes the gate at vdc (<= 7.5 V over la)
-XPavh1 hav q_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPavh1 hav q_av mca mca sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPavh2 g_av vdc hav w_av sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ static hold at mca while the switch is off and mca > vdc + vth: XPavh1 (gate q_av) opens the
 *   path whenever the switch is on, so it never fights XNavd; with the gate at vdc above mca,
-*   XPavh2 is off (Vgs = 0) and XPavh1 keeps hav at mca (|Vgs| = vbat)
+*   XPavh2 is off (Vgs = 0) and XPavh1 keeps hav at mca (|Vgs| = vbat). XPavh1 sits in the
+*   domain's own well (mca): its gate swings in [la, mca], so |Vgb| stays within the domain
+*   (in w_av at vdc 7.2 V it saw 7.8 V, doc/failures.md 55); hav <= mca, since XPavh2 passes
+*   only from g_av <= max(mca, vdc) and only while g_av > vdc + |Vth|
 XPavu g_av mca w_av w_av sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ holds the gate at vdc (= w_av) while vdc > mca + vth: off-level above the domain; 4 um so
 *   that it takes the gate back within a few ns when the top falls at the start of phase 1
@@ -398,9 +405,10 @@ XLpa q_pa qb_pa mca la pc_latch
 XNpa1 qb_pa set_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNpa3 q_pa rst_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNpad g_pa q_pa la la sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPpah1 hpa q_pa mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPpah1 hpa q_pa mca mca sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPpah2 g_pa at23 hpa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ^ on-drive and static hold as for t_avdc (the other terminal is at23)
+* ^ on-drive and static hold as for t_avdc (the other terminal is at23; XPpah1 in the domain
+*   well mca, as XPavh1)
 XPpau g_pa mca w_pa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ holds the gate at at23 while at23 > mca + vth (2x phase 2, A2+A3 idle and lifted by ab)
 XNpa5 pdg_pa win_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -458,9 +466,9 @@ XDpb q_pb g_pb mcb lb pc_inv wn=0.42 lnm=1 wp=4
 XMpb bt1 g_pb bt23 m_pb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ carries the 40 pF of B2+B3: ~0.5 kOhm
 
-* -- t_bvdc: B1 top to vdc; own well m_bv = max(bt1, vdc)
+* -- t_bvdc: B1 top to vdc; own well m_bv = max(bt1, vdc); XPbv2 gated by mcb as XPav2 by mca
 XPbv1 m_bv vdc bt1 m_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbv2 m_bv bt1 vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbv2 m_bv mcb vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPwbv1 w_bv vdc mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPwbv2 w_bv mcb vdc w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ w_bv = max(mcb, vdc): n-well of the gate-drive PMOS
@@ -474,14 +482,22 @@ XNbv1 qb_bv set_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0
 XNbv2 q_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNbv3 q_bv rfrb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNbvd g_bv q_bv lb lb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPbvh1 hbv q_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbvh1 hbv q_bv mcb mcb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbvh2 g_bv vdc hbv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbvu g_bv mcb w_bv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNbv4 pdg_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPbvd g_bv pdg_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRbvd w_bv pdg_bv vss sky130_fd_pr__res_high_po w=0.35 l=220
-XPcbv lb pdg_bv pdg_bv w_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ^ drive as for t_avdc (on to lb, holds, pull-up from w_bv, turn-off window, MOS clamp)
+XNcbv lb lb pdg_bv vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ the clamp of domain B is an NMOS (gate and drain on lb, source pdg_bv, in the substrate):
+*   conducts once pdg_bv falls ~1 V under lb, off (Vgs = 0) while pdg_bv rests above lb. A PMOS
+*   clamp as on the A side sat in w_bv, up to 3.6 V over lb after a 3x transfer: its body
+*   effect let pdg_bv fall 1.7-1.9 V under lb, and XPbvd saw |Vgb| = w_bv - pdg_bv = 5.3-5.4 V
+*   (doc/failures.md 64); the NMOS's Vsb is pdg_bv itself (~1.3 V), and it needs no well.
+*   4 um: it carries the window's pull-down and XRbvd (~50-90 uA) at ~0.4 V of overdrive; at
+*   1 um pdg_bv still fell 1.3 V under lb and XPbvd saw 5.02 V at fast
+* ^ drive as for t_avdc (on to lb, holds with XPbvh1 in the domain well mcb, pull-up from w_bv,
+*   turn-off window, MOS clamp)
 XMbv bt1 g_bv vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ 3x output switch (~0.5 kOhm) and, with the NMOS pair, the 1x output switch
 

@@ -482,3 +482,50 @@ one with delay lines. Its failures are kept here for the next attempt.
     other state; chgtol 1e-14 costs about 1.4 times the run time (entry 61), over the CI budget.
     Open: a latch that the time-step control sees (or that its inputs keep forcing), or a solver
     setting that excludes such flips within the budget (signoff/pending, whole-driver-solver).
+## pump_core gate ratings and the run time of the block benches
+64. **Gates of the vdc switches' drive past 5 V** (stress at tt, schematic, the revision of
+    entries 61-63: rating_gate 7.81 V; 7.33 / 7.77 V at slow / fast, and 7.28 to 7.80 V in
+    stress_1v5). Three attempts, each a stress run at tt (signoff sim; a copy of the stress deck
+    with the core's nodes saved, not committed, gave the time and the node voltages of each
+    worst term):
+    (1) XPavh1 and XPbvh1, the static holds whose gate swings in the floating domain [la, mca],
+    sat in the selector well w_av = max(mca, vdc) and saw |Vgb| up to vdc - la. They move into
+    the domain's own well (mca, mcb): hav stays at or below mca, since XPavh2 passes only from
+    g_av <= max(mca, vdc) and only while g_av > vdc + |Vth|. rating_gate 7.81 -> 5.43 V at tt
+    (junction_fwd unchanged, 1.053 V). Left: XPbvd and XPcbv, 5.43 and 5.37 V, at 641.04 us, 40
+    ns after a 3x transfer: pdg_bv at 0.82 V with lb at 2.70 V and w_bv at 6.19 V; and XPav2 /
+    XPbv2, 5.17 / 5.05 V, the max-selectors of m_av and m_bv whose gate is the flying top: when
+    a 3x transfer ends and the bottom falls, at1 sits at (vdc - vbat)/2 until the top switch
+    refreshes it, so vdc - at1 = (vdc + vbat)/2, 5.17 V at tt and more at fast.
+    (2) The PMOS window clamps XPcav / XPcpa / XPcbv widened from 0.42 to 4 um: 5.37 -> 5.26 V
+    (tt); the clamp is held back by its body effect (its well w_bv sits 3.6 V over its source
+    lb), not by its overdrive. The same run with XPav2 / XPbv2 gated by mca / mcb instead of
+    at1 / bt1 (a second copy of the project) took them off the list (under 4.69 V), and the
+    forward junctions of m_av's devices fell below 0.97 V.
+    (3) Domain B's clamp becomes an NMOS in the substrate (XNcbv: gate and drain on lb, source
+    on pdg_bv; its Vsb is pdg_bv itself), the A-side clamps stay PMOS of 0.42 um (their wells
+    sit near their sources), and the selector gates stay on mca / mcb; XPpah1 moves into mca
+    as XPavh1 (blk_pump at slow showed its |Vgb| at 5.80 V in the bench's own F3 sequence).
+    With a 1 um NMOS: rating_gate 4.946 V at tt, 4.688 V at slow, 5.025 V at fast (pdg_bv 1.3 V
+    under lb); with 4 um: 4.924 V at fast (XMpb and XPbvd), and 4.885 V in stress_1v5 at tt
+    (1 um). Fix: attempt 3, with the 4 um clamp. The margin at fast is 76 mV: the par switch
+    XMpb (gate g_pb against its well m_pb) stands at 4.92 V there too.
+65. **The pump block benches spent three quarters of their points on a 5 ns step bound**
+    (blk_pump, 4.3 minutes a corner in CI, 3871 time points per pump period at tt; blk_pump_start
+    2.8 minutes, 3709). Cause: `tran 5n 262u` without a step bound lets ngspice take the smaller
+    of tstep and a fiftieth of the run as its largest step, 5 ns; and the configuration's
+    chgtol of 1e-16 C, set for the controller's kit flops (entry 26), also held the step on the
+    core's few-fF latch nodes, where no kit cell is. Fix: both benches bound the step at 0.1 us
+    and set chgtol back to ngspice's default 1e-14 C in their control block: blk_pump at tt
+    894 points per period and 91 s (258 s), C_eff 20.603 / 19.635 / 28.807 pF against 20.603 /
+    19.633 / 28.807, gap_min 37.93 ns as before, stress figures within 0.4 %; at slow 926
+    points and 109 s, C_eff within 0.2 % and 37.78 ns as in CI; blk_pump_start at tt 911 points,
+    59 s (168 s), rise_min_mv 21.425 against 21.434 (signoff sim, schematic, the core of
+    entry 64's first attempt). The whole-driver benches whose records ran past what their rows
+    read were cut as well: stress 1.35 -> 1.1 ms (the 2.4 V plateau held 125 us instead of 250
+    us before the step down, the 0.3 V hold 100 us instead of 150 us, and the second ramp ends
+    350 us after its step, past its last 2x -> 3x change at ~300 us), stress_1v5 1.15 -> 1.05
+    ms (the two steps down 100 us earlier), rampup 1.25 -> 1.1 ms (50 us past its 1000 us row),
+    startup 1.35 -> 1.2 ms and startup_late / startup_early 1.55 -> 1.4 ms (100 us past their
+    rows); a settling later than a row still ends the record outside the band or past the
+    limit, and fails.
