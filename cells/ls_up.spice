@@ -23,8 +23,11 @@
 * Each input NMOS has a cascode NMOS above it whose gate is on vlogic: the
 * node between them never rises above vlogic - Vt, so the 0..vbat swing of
 * the outputs cannot kick a logic-rail node through Cgd. The series PMOS
-* gated by in or inb sits next to vbat: its drain (x1, x2) moves by well
-* under 1 V, so its Cgd kick on the logic node stays small as well.
+* gated by in or inb sits next to vbat: its drain (x1, x2) does not swing
+* rail to rail, but it dips as the latch flips (the falling output drains
+* it through Pf1/Pf2 before the other output rises: about 1.3 V for 0.5 ns
+* at the fast corner in the whole driver), and its Cgd then kicks the
+* logic node by up to a few tens of mV (doc/failures.md 62).
 * Logic rail absent: every stack is off, in = inb = 0, ok = 0: Pk holds outb
 * at vbat, Nk holds out at 0 (the safe state). Cell supply absent: no path
 * from a logic node into vbat (the series PMOS has its gate, not a junction,
