@@ -459,14 +459,33 @@ one with delay lines. Its failures are kept here for the next attempt.
     fast met every row (91.9 time points per pump period); blk_pump gives C_eff 28.6 to 28.9 pF in
     3x and the same 37.8 to 38.1 ns gaps as before. The solver options are unchanged (but see
     entry 63: a flip with no droop).
-62. **A 1.8 V device sees 2.065 V at fast** (stress and stress_1v5 at fast, schematic, this
-    revision: rating_core 2.065 and 2.072 V against 1.98 V; 1.88 V at tt, 1.80 V at slow). The
-    devices are those of the controller's kit output buffers of t_abb and t_abot, which drive the
-    ls_up inputs of the two lines that lift the A bottom. At fast the logic rail is 1.98 V, so any
-    excursion of a buffer output beyond its rails breaks the rating; the same buffers show about
-    80 mV at tt within the rails' margin there. Cause not isolated: the edges of those two ls_up
-    outputs (the A bottom's 5 V swing) kick back into their inputs, which points at the input
-    device's gate-drain coupling in ls_up. Open (signoff/pending).
+62. **A 1.8 V device sees 2.065 V at fast** (stress and stress_1v5 at fast, schematic:
+    rating_core 2.065 and 2.072 V against 1.98 V; 1.88 V at tt, 1.80 V at slow). A copy of
+    stress at fast with the buffer and ls_up nodes saved (default whole-driver options, not
+    committed) shows the internal node a_27_47# of the kit buffers of t_abb and t_abot (the gate
+    of the output stage) at -85 mV against their 1.98 V rail and well at 276.0574 us, on a rising
+    edge of both lines: the bridge's 100 ps ramp was taken in one 112 ps step after a 1.3 ns one,
+    and the next step undershot, although the buffer's input and output both rise there.
+    Cause, numerical: chgtol 1e-13 C (benches/opts.inc) hides the few-fF nodes of kit cells from
+    the time-step control; at chgtol 1e-15 the same node stays within -21 to +50 mV. Cause,
+    physical: the stress measurement on copies at chgtol 1e-15 (about twice the run time) gives
+    2.0425 V at fast and 1.8721 V at tt. The worst there is ls_down's stage-2 node x at -62 mV
+    when its input rises (XCx holds x only while it is high; its unloaded kit buffer also
+    overshoots), then the feedthrough of the bridge's 100 ps edge into buf_2's first stage
+    (+50 mV), then ls_up's kick on its logic input (x1/x2 dip about 1.3 V for 0.5 ns as the latch
+    flips; +10 to +27 mV). At a 1.98 V rail any such excursion breaks the row. Three attempts:
+    (1) estimated route loads on the 14 ls_up inputs (20 fF, 40 fF on the four bridge lines):
+    2.077 V at fast; reg_1v5 at tt then missed the bridge rows (bridge_1v5 -7.84 %,
+    polarity_neg_1v5 -89.25 %, the P-side high side turning off as in entry 60) with all 14
+    loads and met them with either half alone (-3.076 %), not isolated; reverted. (2) Other kit
+    output cells (buf_1, 2, 4, 6, 8, clkbuf_2, 4; block copy at fast, 100 ps edges, tight
+    solver): their first-stage node goes 45-70 mV past the rail in each. (3) Slower bridge edges
+    (block copy): 300 ps and 1 ns leave the buffer output at 2.006 and 1.996 V, and the kit's
+    own cells switch faster than that, so slowing the bridge would hide a real edge. A PMOS
+    capacitor on ls_down's x to the logic rail (W 4, L 2, the counterpart of XCx) moved x from
+    -63.5 to -37 mV on a block copy, still about 2.017 V. Fix: none; the rows stay in
+    signoff/pending. Open: ls_down's hold of x while it is low, the loads of the ls_down outputs
+    in the co-simulation, and the solver's view of kit-cell nodes in stress.
 63. **A latch of the pump core flipped inside one time step with its supply intact** (reg_2v4 at
     tt in the CI run of this revision, schematic: ripple 326 mV and vbat bounce 26.6 mV against
     135-177 mV and 8.6-11.3 mV at slow and fast; every row met). A copy with the pump lines saved
