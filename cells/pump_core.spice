@@ -37,11 +37,14 @@
 *   Domain A (hi = mca, lo = la) drives c_top(A1), t_abb, t_avdc, par(A); domain B (mcb, lb)
 *   drives c_top(B1), t_bvdc, par(B). A switch is on with its gate at lo (|Vgs| = vbat) and off
 *   with its gate at hi.
-* - Commands enter a domain as set and reset of a weak latch (pc_latch) in the domain: 0.42/2
-*   NMOS of the ground domain pull one latch node toward vss, either statically while the domain
-*   sits at ground (refresh window, lo = vss) or inside ~25 ns windows (pc_win) at the edges of
-*   a transfer line, where the domain may be lifted; no static current flows once the latch
-*   has flipped.
+* - Commands enter a domain as set and reset of a latch in the domain. Static set and reset
+*   (while the domain sits at ground: refresh window, lo = vss) pull one node of a pc_latch to
+*   vss through a 0.42/2 NMOS of the ground domain. The ~25 ns windows (pc_win) at the edges of
+*   a transfer line, where the domain may be lifted, use a pc_latchw: the 0.42/4 NMOS pulls an
+*   input node of the latch toward vss, which turns on a PMOS that drives q or qb to hi. No
+*   static current flows once a latch has flipped. Each latch node carries ~50 fF and is raised
+*   by its own latch only through a 0.42/8 PMOS, so that a latch cannot change state within one
+*   short time step of the simulator (doc/failures.md 63, 64).
 * - Switches to vdc (t_avdc, t_bvdc) and par(A) have a second terminal that can stand above their
 *   domain (vdc up to 7.5 V while the top is at vbat; at23 above at1 in 2x): each has its own
 *   max-selector n-well, a pull-up from w = max(hi, other terminal) gated by hi (holds the gate
@@ -134,15 +137,49 @@ XG1 s qs qn vp vn pc_nor2
 XG2 r qn qs vp vn pc_nor2
 .ends pc_sr
 
-* Latch of a floating domain [lo, hi]: q high = switch on. Set pulls qb, reset pulls q toward
-* vss through an outside NMOS (~20-40 uA); the PMOS (0.42/4, a few uA) lose that fight, the
-* NMOS (0.42/1) hold the low side. NMOS bodies at lo (p-well in deep n-well), PMOS at hi.
+* Latch of a floating domain [lo, hi]: q high = switch on. Static set pulls qb, static reset
+* pulls q to vss through an outside NMOS (>= 0.42/2, ~37 uA, doc/tables gmid) while the domain
+* sits at ground; the PMOS (0.42/8, 2-4 uA) lose that fight, the NMOS (0.42/1) hold the low
+* side. NMOS bodies at lo (p-well in deep n-well), PMOS at hi.
 .subckt pc_latch q qb hi lo
-XP1 q qb hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 q qb hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN1 q qb lo lo sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP2 qb q hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 qb q hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN2 qb q lo lo sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ PMOS 0.42/8 (4.4-9.5 uA/um at |Vgs| 2.7-3.3 V, doc/tables gmid): the latch can raise a
+*   node only slowly by itself, which, with the capacitors below, keeps it from changing state
+*   inside one short time step; every change of state is driven from outside
+XCq q hi sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCqb qb hi sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* ^ ~50 fF on each node (against ~5 fF of gates and junctions), bottom plate on hi, so that a
+*   lift of the domain carries both nodes along. A 0.42/8 PMOS (2-4 uA) then needs > 15 ns to
+*   raise a node by the ~1.2 V that a change of state takes, so no solution of a time step of a
+*   few ns has the latch in the other state: with ~5 fF and 0.42/4 PMOS a flip fitted into one
+*   4 ns step, and the whole-driver solver options took such flips (doc/failures.md 63, 64).
+*   Cost: each change of state moves ~50 fF x vbat from hi to lo (~0.05 V of the 3 pF
+*   bootstrap), and a static set turns its switch on ~20-60 ns after its input (slow to fast).
 .ends pc_latch
+
+* Latch of a floating domain set and reset inside ~25 ns windows (~17 ns at tt), where the
+* domain may be lifted: pc_latch alone would need tens of ns to flip through its 0.42/8 PMOS.
+* The outside 0.42/4 NMOS pulls s (set) or r (reset) toward vss; s or r turns on a 4/0.5 PMOS
+* that drives q or qb to hi, so the latch flips within a few ns and no latch node is pulled
+* below lo from outside.
+.subckt pc_latchw q qb s r hi lo
+XL q qb hi lo pc_latch
+XPs q s hi hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPr qb r hi hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ 365-477 uA at |Vgs| = vbat against 64-68 uA of the 0.42/1 latch NMOS (doc/tables gmid at
+*   each corner's vbat): > 5x; the latch then flips in 3-6 ns
+XPks s lo hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPkr r lo hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ keepers: hold s and r at hi (2-3 uA at |Vgs| = vbat) so that XPs and XPr stay off; the
+*   outside NMOS (17-21 uA) overrides them inside its window only, so no static current flows
+XPcs lo s s hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPcr lo r r hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ clamps by a channel (as XPcav): in a lifted domain s and r stop about |Vth| under lo, so
+*   XPs, XPr and the clamps see |Vgs|, |Vgb| <= vbat + |Vth|; the window's current comes from lo
+.ends pc_latchw
 
 * Edge windows of a line (ground domain, static logic): d follows a ~25 ns late (tt; ~15-40 ns
 * over corners) on both edges: an inverter with 0.42/8 devices both ways (~2-4 uA) moves
@@ -318,18 +355,23 @@ Cwmca mca vss 40f
 *    on), switch
 XLcta q_cta qb_cta mca la pc_latch
 XNcta1 qb_cta rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNcta2 q_cta rst_cta vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ^ set by the refresh window, reset before t_abot lifts the domain: both at ground (lo = vss)
+XNcta2 q_cta rst_cta vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ set by the refresh window, reset before t_abot lifts the domain: both at ground (lo = vss).
+*   Reset W=1 L=1 (~160 uA): q_cta (~60 fF) falls in ~1 ns, so c_top turns off as fast as with
+*   the former 5 fF node; at ground no current flows once the latch has flipped
 XDcta q_cta g_cta mca la pc_inv wn=0.42 lnm=1 wp=4
 XMcta at1 g_cta vbat mca sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ A1 top to vbat: ~1 kOhm; charges 60 pF (with par) in phase 1 with c_bot: tau ~ 0.1 us
 
 * -- t_abb: A1 top to B bottom (bb <= mca always, so the domain's hi is its off-level and well)
-XLab q_ab qb_ab mca la pc_latch
-XNab1 qb_ab set_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNab2 q_ab rw_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLab q_ab qb_ab s_ab r_ab mca la pc_latchw
+XNab1 s_ab set_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNab2 r_ab rw_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNab3 q_ab rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ^ set/reset in the 25 ns windows of t_abb, also reset statically in the refresh window
+* ^ set and reset (through s_ab, r_ab) in the 25 ns windows of t_abb; also reset statically, on
+*   q_ab, in the refresh window. The window NMOS are 0.42/4 (17-21 uA): they pull only an input
+*   node (~15 fF) against its 2-3 uA keeper, and in a lifted domain their current comes from lo
+*   through the clamp (about half the former 0.42/2 pull-down's)
 XDab q_ab g_abb mca la pc_inv wn=0.42 lnm=1 wp=4
 XMabb at1 g_abb bb mca sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ in the 3x series path: ~0.5 kOhm
@@ -352,9 +394,9 @@ XPkav2 m_av g_av vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=
 XDnav vss m_av sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwav vss w_av sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
 * ^ n-well to substrate of the two selector wells (~15 x 10 um, ~10 x 6 um)
-XLav q_av qb_av mca la pc_latch
-XNav1 qb_av set_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNav2 q_av rw_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLav q_av qb_av s_av r_av mca la pc_latchw
+XNav1 s_av set_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNav2 r_av rw_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNav3 q_av rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNavd g_av q_av la la sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ on: gate to la (slow, ~30 uA); drain takes the gate at vdc (<= 7.5 V over la)
@@ -440,7 +482,7 @@ Cwmcb mcb vss 40f
 * -- c_top, B1
 XLctb q_ctb qb_ctb mcb lb pc_latch
 XNctb1 qb_ctb rfrb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNctb2 q_ctb rst_ctb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNctb2 q_ctb rst_ctb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDctb q_ctb g_ctb mcb lb pc_inv wn=0.42 lnm=1 wp=4
 XMctb bt1 g_ctb vbat mcb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ B1 top to vbat: ~1 kOhm
@@ -469,9 +511,9 @@ XPkbv2 m_bv g_bv vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=
 * ^ keepers as for t_avdc: in a 1x or 3x transfer bt1 = vdc = mcb
 XDnbv vss m_bv sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwbv vss w_bv sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
-XLbv q_bv qb_bv mcb lb pc_latch
-XNbv1 qb_bv set_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNbv2 q_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLbv q_bv qb_bv s_bv r_bv mcb lb pc_latchw
+XNbv1 s_bv set_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNbv2 r_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNbv3 q_bv rfrb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNbvd g_bv q_bv lb lb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPbvh1 hbv q_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

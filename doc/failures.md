@@ -482,3 +482,51 @@ one with delay lines. Its failures are kept here for the next attempt.
     other state; chgtol 1e-14 costs about 1.4 times the run time (entry 61), over the CI budget.
     Open: a latch that the time-step control sees (or that its inputs keep forcing), or a solver
     setting that excludes such flips within the budget (signoff/pending, whole-driver-solver).
+64. **Why the latch of entry 63 flipped, and 20 more such flips in the same run** (diagnostic
+    copies, not committed, schematic: reg_2v4 at tt with the default whole-driver options and
+    pump_core's nodes saved over the whole run; blk_pump with the whole-driver options and a
+    1 us step limit, pump_core's nodes saved). In entry 63's step (1017.318 to 1017.322 us, a
+    4.24 ns step after one of 298 ns) every pump node had been still to 0.3 mV for 1 us, so the
+    step's prediction was the state before it; Newton landed with q_av at 4.30 V and qb_av at
+    2.65 V (la 2.54, mca 5.56: the latch in its other state), and all else that moved in that
+    step followed from it (g_av from vdc to 3.2 V, w_av 1 V down through XPavu, the
+    flying-capacitor nodes 0.2 to 0.5 V up). In the same step the bridge's N-side high-side
+    latch moved halfway (q - qb from +2.55 to -0.77 V) and came back in the next step. The run
+    held 20 more changes of state with the inputs quiet: 19 times a c_top latch went on one
+    accepted step (5 to 8 ns) before its set (rfra) rose, and the t_avdc latch's refresh reset
+    came one step early once; blk_pump with the whole-driver options showed 36, 46 and 39 early
+    c_top sets at tt, slow and fast in 262 us. Cause: a latch node of ~5 fF raised by a 0.42/4
+    PMOS (5 to 10 uA) can swing by volts within a few ns, so a short time step has a solution
+    with the latch in its other state, and the step control does not see it (1e-13 C of charge
+    tolerance is 20 V on 5 fF). The short steps follow rejected longer attempts (several flips
+    below come in a step of exactly 1 us / 64 after a 1 us step: two Newton failures, each
+    cutting the step by 8), and Newton then starts from the rejected attempt's last iterate;
+    that also explains the early c_top sets (the rejected attempt had passed the set edge). This
+    is inferred from the step sizes, not traced inside the solver. Fix (pump_core): each latch
+    node gets a 50 fF MIM to its domain's hi and the latch PMOS become 0.42/8 (2 to 4 uA), so a
+    latch needs more than 15 ns to raise a node by the ~1.2 V of a change of state, and every
+    change of state is driven from outside. The window-driven latches (t_abb, t_avdc, t_bvdc)
+    become pc_latchw: the window NMOS (0.42/4) pull an input node that turns on a 4/0.5 PMOS,
+    which drives q or qb to hi (through the slow latch PMOS a flip would not finish inside a
+    ~17 ns window: a trial with 100 fF and 0.42/4 PMOS alone lost every t_bvdc set in blk_pump).
+    The static c_top resets get a W 1 L 1 NMOS so that c_top still turns off within ~1 ns.
+    Results (signoff sim, schematic, default options): reg_2v4 ripple 145.7 / 127.9 / 177.0 mV
+    and vbat bounce 10.5 / 8.3 / 12.3 mV at tt / slow / fast, every row met, 106.6 / 157.3 /
+    93.7 time points per pump period and 3.9 / 6.1 / 3.3 minutes (tt before the change:
+    326.4 mV, 26.6 mV, 116.1 points, 3.3 minutes); reg_1v5 at tt every row met, 99.5 mV,
+    120.9 uW; blk_pump at tt C_eff 20.61, 19.75, 28.81 pF (before 20.60, 19.63, 28.81) and gaps
+    37.8, 39.4, 35.1 ns (before 37.9, 39.4, 38.8: t_abb turns off ~3 ns later, through its input
+    node), at slow 28.89 pF and 34.1 ns (before 28.85 pF, 37.8 ns); blk_pump_start at slow
+    19.25 mV (met). Uncommanded changes of state of the seven pump latches (state changes with
+    no set or reset input of that latch up within 100 ns): reg_2v4 at tt 21 before, 0 after;
+    blk_pump with the whole-driver options 36 / 46 / 39 before and 0 / 0 / 0 after at tt / slow
+    / fast; reg_2v4 copies at tt with chgtol 3e-13 or reltol 2e-3 0 and 0 before, 0 and 0 after
+    (a copy with xtrtol 14 gave the default run to the last point). Costs: a change of state now
+    moves ~50 fF x vbat from hi to lo, so domain A's bootstrap ends a 3x transfer at 2.85 V
+    instead of 3.05 V (blk_pump at tt; the former window pull-downs also pulled lo down by
+    ~0.2 V), and a static set turns its switch on 20 to 60 ns after its input. Open: the
+    bridge's floating latch takes the same kind of flip (its nodes are ~5 fF held by 0.42/1
+    PMOS): besides entry 63's step, a reg_2v4 copy at chgtol 3e-13 with the former pump core
+    lost the P-side high side at 308.66 us in a 1 us / 64 step (pos_pct 63 %), and with a first
+    revision of this fix (100 fF, 0.42/4 PMOS) reg_2v4 at slow and a copy at reltol 2e-3 at tt
+    lost a high side the same way at 899.66 and 358.66 us (bridge_2v4 -12.1 % at slow).
