@@ -85,4 +85,21 @@ cw_vhi vhi vss 20f       $ 100 um: comparator -> ls_down
 cw_reg reg vss 20f       $ 100 um: comparator -> ls_down (and sinker)
 cw_ack1 ack1 vss 40f     $ 200 um: pump core -> ls_down
 cw_ack2 ack2 vss 40f     $ 200 um
+* Logic-rail routes into the level shifters up: each ls_up input is a kit buffer's output on a
+* route of its own, estimated at 0.2 fF/um of metal2 as above (adding them once let the bridge's
+* earlier latch flip under the solver options: doc/failures.md 66).
+cw_cbot c_bot_n_l vss 20f  $ 100 um: controller output -> its shifter
+cw_ctop c_top_l vss 20f    $ 100 um
+cw_cpre c_pre_l vss 20f    $ 100 um
+cw_tabot t_abot_l vss 20f  $ 100 um
+cw_tavdc t_avdc_l vss 20f  $ 100 um
+cw_tabb t_abb_l vss 20f    $ 100 um
+cw_tbbot t_bbot_l vss 20f  $ 100 um
+cw_tbvdc t_bvdc_l vss 20f  $ 100 um
+cw_par par_l vss 20f       $ 100 um
+cw_run run_l vss 20f       $ 100 um
+cw_hsp hsp vss 40f         $ 200 um: shared controller (ctrl_clk) -> the channel's bridge shifters
+cw_lsp lsp_n vss 40f       $ 200 um
+cw_hsn hsn vss 40f         $ 200 um
+cw_lsn lsn_n vss 40f       $ 200 um
 .ends agalume_ch

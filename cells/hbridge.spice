@@ -211,18 +211,46 @@ XPfc fb fb out bt sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * W=3 L=1 (>= 145 uA at Vsg >= vbat) against latch NMOS W=0.42 L=2
 * (<= 38 uA): each input flips the latch with a 4x margin at every corner,
 * and neither node is ever pulled from outside. (L=8 latch NMOS coupled
-* their large gates into the other node: q rose 0.5 V above bt at reset.) Latch PMOS W=0.42 L=1
-* (~20 uA) hold the high node. L >= 1 throughout the floating domain: with
-* the high side on, every off device there leaks from bt to out for half a
-* period (at 125 C L=0.5 devices drooped the gate drive by ~1 V per half
-* period). PMOS in the n-well on bt, NMOS in the p-well (out) inside the
-* deep n-well on vdc.
+* their large gates into the other node: q rose 0.5 V above bt at reset,
+* with no capacitor on the nodes.) Latch PMOS W=0.42 L=16 (~1-2 uA) hold the
+* high node against leakage (nA). L >= 1 throughout the
+* floating domain: with the high side on, every off device there leaks from
+* bt to out for half a period (at 125 C L=0.5 devices drooped the gate drive
+* by ~1 V per half period). PMOS in the n-well on bt, NMOS in the p-well
+* (out) inside the deep n-well on vdc.
 XPis q sb bt bt sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPq q qb bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPq q qb bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNq q qb out out sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPir qb rb bt bt sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPqb qb q bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPqb qb q bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNqb qb q out out sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ latch PMOS 0.42/16 (was 0.42/1, ~20 uA) and ~50 fF on each latch node
+* (below): with its inputs quiet the latch can raise its low node only
+* through its own PMOS, ~1-2 uA at Vsg 2.7-3.3 V (half the 0.42/8 figures,
+* 1.9-4.0 uA over the corners, doc/tables gmid), and 50 fF x ~1.3 V (half
+* the domain, where the state changes) takes > 30 ns at that current, so
+* no solution of a time step shorter than that has the latch in the other
+* state; and a change of state moves ~0.13 pC on each capacitor, more than
+* the whole-driver decks' charge tolerance (0.1 pC, benches/opts.inc),
+* against ~20 fC before. With ~8 fF and 0.42/1 PMOS the N-side latch
+* flipped inside one 26 ns step with every input quiet and the high side
+* turned off (doc/failures.md 66). A set or reset is still driven by a W=3
+* input PMOS (>= 145 uA: 50 fF x 3 V in ~1 ns), the falling node by the
+* latch NMOS (<= 38 uA); the high side turns off 13-16 ns after hs falls
+* (5-6 ns before; blk_hbridge).
+XCq q bt sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCqb qb out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* ^ 5 x 5 um MIM (~50 fF), equal on both nodes, each returned to the rail
+* its node holds while the high side is on (q at bt, qb at out), the state
+* that only the latch holds (the off state is forced by the reset level):
+* a move of the whole domain carries both nodes along, a droop of bt
+* against out moves q with bt, and neither capacitor draws charge from the
+* bootstrap at the set (what XPis gives q, XCq returns to bt; qb empties
+* into out). With ~100 fF from each node to out (a form tried) the set took
+* ~0.3 pC from bt and pulled it 0.33 V under vbat at fast. The reset pays both, ~0.3 pC from bt while
+* the high side turns off. Top plate (c0) on the latch node; the bottom
+* plate (~1 fF to substrate) on the rail.
+
 * ---- refresh gate gr = fb through two inverters. gr also feeds the gate
 * driver (below), so its PMOS (W=2 L=1, 36-110 uA at Vsg 2-3 V) charges
 * the high-side gate and holds it.

@@ -548,3 +548,41 @@ one with delay lines. Its failures are kept here for the next attempt.
     startup 1.35 -> 1.2 ms and startup_late / startup_early 1.55 -> 1.4 ms (100 us past their
     rows); a settling later than a row still ends the record outside the band or past the
     limit, and fails.
+## hbridge latch under the whole-driver solver options
+66. **A high side turned off in the middle of its polarity with every input quiet** (reg_1v5 at
+    tt, schematic, with 20 fF route loads on the ten channel-controller inputs of ls_up and 40
+    fF on the four bridge lines in cells/agalume_ch.spice, on the pump core before entry 64:
+    bridge_1v5 -7.84 %, polarity_dc_1v5 +5.70 %, polarity_neg_1v5 -89.25 %; met with either
+    group of loads alone, -3.076 %; the symptom of entry 60, which was not re-run). A copy of
+    the deck with both legs' nodes saved (not committed) shows the N leg's latch flip at
+    968.669 us, 369 us into polarity C: after three steps at the 1 us bound the solver took a
+    26 ns step in which q fell from bt to out (7.14 -> 4.52 V, out 4.49 V), qb and xg rose and g
+    fell by 2.65 V, while sb, rb and fb stood at bt, the three cascode sources at vbat (3.000 V)
+    and se, hb at 0; rb came 0.59 V above bt inside that step, pushed by qb through XPir's gate.
+    OUTN then decayed through the cell's 10 MOhm. The same copy at reltol 1e-4 kept both high
+    sides (-3.075 %; 244 time points per pump period against 99, 7.4 minutes against 3.2); at
+    chgtol 1e-14 the P leg's latch flipped instead, at 340.500 us in a 7.9 ns step after three
+    1 us steps (bridge_1v5 -12.88 %, polarity_pos_1v5 75.98 %). On the pump core of entry 64
+    the same loads pass (-3.076 %), which says only that the flip hangs on round-off. Cause,
+    numerical: the latch could change state inside one step. Its nodes carried ~8 fF and its
+    PMOS (0.42/1) ~20 uA, so a flipped latch was a solution of any step longer than ~1 ns, and
+    the ~20 fC a change of state moves was under the 0.1 pC charge tolerance of benches/opts.inc.
+    The on state is the one the latch alone holds (the off state is forced by the reset level).
+    Fix (cells/hbridge.spice, hbridge_leg): a 5 x 5 um MIM (~50 fF) on each latch node, q to bt
+    and qb to out (each to the rail it holds in the on state, so that the set draws no charge
+    for them from the bootstrap), and latch PMOS 0.42/16 (~1-2 uA): raising the low node to
+    mid-domain on its own takes > 30 ns, and a change of state moves ~0.13 pC on each
+    capacitor. A first form (~100 fF from each node to out, PMOS 0.42/8) also kept the state in
+    the failing copy (-3.079 %) but took the bootstrap 0.33 V under vbat at the set (hbridge_fwd
+    0.332 V at fast, 0.306 V at slow, where the slower reset also let g's fall kick xg under
+    out). Runs with the fix (signoff sim, schematic, route loads kept): the failing copy holds
+    both high sides (bridge_1v5 -3.077 %, 105 points per pump period), and its chgtol 1e-14
+    form too (-3.066 %; in that run VDC fell from 4.46 to 3.02 V at 101-106 us with the bridge
+    idle, a pump-core event of the older core, not analysed); reg_1v5 at tt -3.077 % (4.0
+    minutes, 105.6 points per pump period; 3.8 minutes, 105.2 with the old latch), at fast
+    -3.084 %, at slow -3.068 %; reg_2v4 at tt -3.077 %, at slow -3.070 % (every row of the four
+    met); blk_hbridge at slow / tt / fast:
+    hbridge_fwd 0.176 / 0.208 / 0.237 V (0.230 / 0.226 / 0.230 before), hbridge_vgs 4.14 /
+    4.33 / 4.19 V (4.37 / 4.57 / 4.42), hbridge_rms_7v5 -3.065 / -3.068 / -3.075 %; the high
+    side turns off 16 / 13 / 13 ns after hs falls (6 / 5 / 5 ns), its gate drive is 0.06-0.08 V
+    lower.
