@@ -154,7 +154,8 @@ blk_ctrl and blk_ctrl_ch at every corner (their own solver options, benches/opts
 first transfer at 46.0 us, as in Icarus). One solver setting for every whole-driver deck, in
 benches/opts.inc: reltol 1e-3, gear, xtrtol 7, chgtol 1e-13, KLU (each with its reason and
 trial runs there and in doc/failures.md 53). The block benches take the tighter options of
-signoff/agalume.toml (reltol 1e-4, chgtol 1e-16).
+signoff/agalume.toml (reltol 1e-4, chgtol 1e-16); the two pump-core benches, which hold no kit
+cell, set chgtol back to ngspice's 1e-14 and bound their step at 0.1 us (doc/failures.md 65).
 
 A loose setting hides nothing only while the circuit is sound: in doc/failures.md 61 the
 latches of the pump core's floating domains flipped inside one time step, but only after a
