@@ -27,7 +27,7 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - divider 35 MOhm MIM-compensated; C_eff 30 pF in 3x; reservoir 800 pF effective; sinker
        idle <= 20 nA; precharge of VDC toward the cell
      - locked row rampup (benches/rampup.sp, every corner at 2.7 V); blk_div; sinker_idle
-     - rampup met at slow, tt and fast: 686, 706 and 736 us in CI (doc/failures.md 61);
+     - rampup met at slow, tt and fast: 676, 696 and 726 us in CI (doc/failures.md 61);
        open: the row names the extracted pump core, which is not drawn yet (signoff/pending,
        pump_core-layout).
        sinker_idle met in CI
@@ -74,7 +74,7 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - the bridge's refresh diodes are gone (MOS refresh, F4); rating_diode judges the diodes
        left in the pump core
      - stress (diode_margin_v)
-     - rating_diode met at every corner (margin 0.90 V at fast) in CI
+     - rating_diode met at every corner (margin 1.15 V at fast) in CI
    * - R8
      - offset budget from the per-device mismatch figure
      - medium
@@ -93,25 +93,27 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - controller co-simulated in the whole-driver decks (d_cosim, Icarus); ls_up with 13 MOS;
        one solver setting; bench times recorded
      - README bench table; points_per_period printed by the regulation benches
-     - open: 55 to 153 time points per pump period (budget 250) and every whole-driver bench in
-       CI, but a 1.15 ms run takes 2.3 to 4.9 minutes (target 3) and the CI about 180
-       CPU-minutes (aim 150): the cost is now per time point, set by the device count (README);
-       and the loose options of that one setting can flip a weak latch of the pump core inside
-       one step (doc/failures.md 63, signoff/pending whole-driver-solver)
+     - open: 57 to 156 time points per pump period (budget 250) and every whole-driver bench in
+       CI, but a 1.15 ms run takes 4.1 minutes alone (target 3) and the CI of e78c529 233
+       CPU-minutes on eight cores (aim 150; the two-core run not made): the cost is per time
+       point, set by the device count, and the stress benches take the largest share (README;
+       signoff/pending ci-budget). The latches that the loose options flipped inside one step
+       (pump core and bridge, doc/failures.md 63, 66, 67) now carry ~50 fF a node: no
+       uncommanded change of state in the runs of those entries
    * - S1
      - reservoir MIM over its 5 V range
      - high
      - two series banks, midpoint held at VDC/2 by the divider
      - rating_mim (stress)
-     - met at every corner (3.75 V at fast) in CI
+     - met at every corner (3.64 V at fast) in CI
    * - S2
      - precharge to the cell overshoots the bottom of 2x
      - high
      - precharge only while 2x or 3x is wanted, VDC below 0.7 VBAT (vhi) and below target;
        stops at once (not at a clock) when vhi or the regulation comparator rises
      - step0v9_peak, step0v9_settle; ctrl_bench models the precharge
-     - logic in CI; step0v9_peak and step0v9_settle met at every corner (95.1 mV and 66.1 us
-       worst, tt) in CI
+     - logic in CI; step0v9_peak and step0v9_settle met at every corner (99.6 mV at slow and
+       76.1 us at fast worst) in CI
    * - S3
      - DC or 500 Hz passes the bridge rows
      - high
@@ -140,9 +142,9 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - ctrl_bench (model of vhi and the precharge); blk_pump_start (pump_start);
        stress and stress_1v5 (pump_vmin, junction_fwd)
      - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start met at slow, tt and fast
-       with the bench that follows the controller's start (rise_min_mv 19.3 to 23.7,
-       schematic); stress and stress_1v5 at slow, tt and fast (in CI): pump_vmin -1.04 to -1.72 V and junction_fwd 0.91 to 1.18 V missed, open
-       (signoff/pending)
+       with the bench that follows the controller's start (rise_min_mv 19.2 to 23.8,
+       schematic); stress and stress_1v5 at slow, tt and fast (CI of e78c529): pump_vmin -1.01
+       to -1.69 V and junction_fwd 0.89 to 1.18 V missed, open (signoff/pending)
    * - F2
      - the limit cycle at VREF 0.3 V is wider than the ramp-down band at fast
      - high
@@ -155,9 +157,10 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - high
      - as F1; blk_pump probes every device on a flying-capacitor top
      - stress_1v5 (start at 1.5 V, every entry); blk_pump vtop figures
-     - stress_1v5 at slow, tt and fast (in CI): rating_mim_1v5
-       met (3.89 V at fast); rating_gate_1v5 missed, 7.28 to 7.80 V, on the gate-drive PMOS of
-       the vdc switches (doc/failures.md 55), not on a flying-capacitor top: open
+     - stress_1v5 at slow, tt and fast (CI of e78c529): rating_mim_1v5 met (3.89 V at fast);
+       rating_gate_1v5 met, 4.57 to 4.82 V (the gate-drive PMOS of the vdc switches moved into
+       the domain wells, selectors gated by the domain tops, an NMOS window clamp: doc/failures.md
+       64)
    * - F4
      - forward-biased p+/n-well diodes are substrate PNP emitters
      - high
@@ -167,8 +170,8 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
        doc/failures.md 39-51); pump core: no p+/n-well diode left (MOS precharge and MOS
        window clamps) and the selector wells that tie are held by keepers (doc/failures.md
        61), but the stress runs still show forward junctions of selector wells, stack nodes
-       and domain latch nodes at the lifts, 0.91 to 1.13 V at slow, tt and fast
-       (doc/failures.md 58): open; junction_fwd in CI (signoff/pending)
+       and domain latch nodes at the lifts, 0.89 to 1.12 V at slow, tt and fast (CI of
+       e78c529; doc/failures.md 58): open; junction_fwd in CI (signoff/pending)
    * - L1
      - reg_0v3's window depends on where the limit cycles fall
      - medium

@@ -12,9 +12,9 @@ kit's extracted transistor cells in its own benches.
 Status: **first cut, schematic level, not signed off** (the sign-off's last line is
 `SIGNOFF OPEN`: what is not met yet is listed in `signoff/pending`). CI judges every row of the
 whole driver at every corner of the row, the 10-sample mismatch run at 0.3 V among them; the
-pump core still misses the gate rating, the junction and pump-node rows (it drives junctions
-forward at its lifts), and the controller's kit output buffers break the 1.8 V rating at fast.
-No block is drawn yet; the system model is not built yet.
+pump core still misses the junction and pump-node rows (it drives junctions forward at its
+lifts), and kit logic cells on the 1.98 V logic rail break the 1.8 V rating at fast. No block is
+drawn yet; the system model is not built yet.
 
 ```
  vref ---+----------------------------+--------------------------------+
@@ -48,7 +48,7 @@ Ports, signal conventions and the switch map: `doc/blocks.md`.
 Every figure is from the **schematic** netlists (no block is drawn yet; the controller runs as
 its synthesised gate netlist, co-simulated in Icarus inside ngspice); none is from the model,
 which is not built yet. "CI" is the sign-off run of `make check` by `.ci/run` on a fresh clone
-of commit fb7b959 (2026-12-24, eight cores; the netlists, benches and sign-off configuration
+of commit e78c529 (2026-12-24, eight cores; the netlists, benches and sign-off configuration
 of this revision): the worst figure over the row's corners, the corner
 that gave it, and the range over the corners. The whole list of a run's rows and figures is
 `build/signoff/agalume/spec/table.md`.
@@ -56,44 +56,43 @@ that gave it, and the range over the corners. The whole list of a run's rows and
 | row | limit | worst figure (corner) | over the corners | status (CI) |
 |---|---|---|---|---|
 | function_tt: RMS of OUTP-OUTN, VREF 1.5 V | 4.12 to 4.89 V | 4.361 V (tt) | | met |
-| function: the same at every corner | 4.12 to 4.89 V | 4.359 V (slow) | 4.359 to 4.365 V | met |
-| regulation_0v3: mean VDC - 0.9 V | +-57 mV | +9.41 mV (tt) | +5.18 to +9.41 mV | met |
-| regulation_0v3_mismatch: 10 fixed-seed samples | +-57 mV | +20.76 mV (tt, sample 1) | -1.22 to +20.76 mV | met |
-| regulation_1v5: mean VDC - 4.5 V | +-165 mV | +4.29 mV (fast) | -2.29 to +4.29 mV | met |
-| regulation_2v4: mean VDC - 7.2 V | +-246 mV | +12.75 mV (fast) | -8.56 to +12.75 mV | met |
-| ripple: VDC peak-to-peak, VREF 2.4 V | <= 400 mV | 326.4 mV (tt; a solver artifact, 153.6 mV at reltol 1e-4: Known behaviour below) | 134.7 to 326.4 mV | met (schematic core; the row names the extracted core) |
-| rampup: 0 -> 2.4 V settled, 2.7 V cell | <= 1000 us | 736 us (fast) | 686 to 736 us | met (schematic core); stretch 500 us not met |
-| rampdown: 2.4 -> 0.3 V settled | <= 100 us | 47.8 us (slow) | 31.1 to 47.8 us | met |
-| bridge_1v5, bridge_2v4: RMS against mean VDC | +-5 % | -3.08 % (tt), -3.09 % (fast) | -3.09 to -3.07 % | met |
-| polarity at 1.5 and 2.4 V: mean, high half, low half | +-2 %, >= 95 %, <= -95 % | +0.117 % (tt, 2.4 V), +99.96 % (fast), -99.83 % (tt, 2.4 V) | | met |
-| power: cell and logic rail, VREF 1.5 V | <= 300 uW | 120.7 uW (tt) | | met |
-| startup: cell ramped at VREF 2.4 V | <= 1100 us | 756 us (slow) | 436 to 756 us | met |
+| function: the same at every corner | 4.12 to 4.89 V | 4.360 V (slow) | 4.360 to 4.365 V | met |
+| regulation_0v3: mean VDC - 0.9 V | +-57 mV | +9.40 mV (tt) | +5.20 to +9.40 mV | met |
+| regulation_0v3_mismatch: 10 fixed-seed samples | +-57 mV | +21.32 mV (tt, sample 1) | -1.11 to +21.32 mV | met |
+| regulation_1v5: mean VDC - 4.5 V | +-165 mV | +4.07 mV (fast) | -1.05 to +4.07 mV | met |
+| regulation_2v4: mean VDC - 7.2 V | +-246 mV | +12.23 mV (fast) | -3.61 to +12.23 mV | met |
+| ripple: VDC peak-to-peak, VREF 2.4 V | <= 400 mV | 175.0 mV (fast) | 114.0 to 175.0 mV | met (schematic core; the row names the extracted core) |
+| rampup: 0 -> 2.4 V settled, 2.7 V cell | <= 1000 us | 726 us (fast) | 676 to 726 us | met (schematic core); stretch 500 us not met |
+| rampdown: 2.4 -> 0.3 V settled | <= 100 us | 48.0 us (slow) | 31.2 to 48.0 us | met |
+| bridge_1v5, bridge_2v4: RMS against mean VDC | +-5 % | -3.08 % (fast), -3.09 % (fast) | -3.09 to -3.07 % | met |
+| polarity at 1.5 and 2.4 V: mean, high half, low half | +-2 %, >= 95 %, <= -95 % | +0.022 % (fast, 1.5 V), +99.96 % (tt, 2.4 V), -99.95 % (fast, 2.4 V) | | met |
+| power: cell and logic rail, VREF 1.5 V | <= 300 uW | 120.8 uW (tt) | | met |
+| startup: cell ramped at VREF 2.4 V | <= 1100 us | 746 us (slow) | 436 to 746 us | met |
 | startup_late, startup_late_safe (logic rail late) | <= 1300 us, <= 100 uA | 776 us, 37.4 uA (tt) | | met |
-| startup_early, startup_early_logic (cell late) | <= 1300 us, <= 10 uA | 536 us, 0.0020 uA (tt) | | met |
-| step0v9_peak, step0v9_settle (3.3 V cell) | <= 111 mV, <= 1000 us | 95.1 mV (tt), 66.1 us (fast) | 75.3 to 95.1 mV | met |
-| rating_drain, rating_drain_1v5 | <= 10.5 V | 7.85 V (fast) | 7.28 to 7.85 V | met |
-| rating_mim, rating_mim_1v5 | <= 5 V | 3.89 V (fast, from 1.5 V) | 3.38 to 3.89 V | met |
-| rating_diode: margin to breakdown | >= 0 V | 0.90 V (fast) | 0.90 to 1.80 V | met |
-| rating_gate, rating_gate_1v5: \|Vgs\|, \|Vgb\| | <= 5 V | 7.81 V (tt) | 7.28 to 7.81 V | **missed** (pending; doc/failures.md 55) |
-| rating_core, rating_core_1v5: 1.8 V devices | <= 1.98 V | 2.072 V (fast) | 1.80 to 2.07 V | **missed at fast** (pending; doc/failures.md 62) |
-| junction_fwd, junction_fwd_1v5 | <= 0.3 V | 1.18 V (slow) | 0.91 to 1.18 V | **missed** (pending; doc/failures.md 58) |
-| pump_vmin, pump_vmin_1v5 | >= -0.3 V | -1.72 V (fast) | -1.04 to -1.72 V | **missed** (pending; doc/failures.md 55) |
+| startup_early, startup_early_logic (cell late) | <= 1300 us, <= 10 uA | 536 us, 0.0034 uA (tt) | | met |
+| step0v9_peak, step0v9_settle (3.3 V cell) | <= 111 mV, <= 1000 us | 99.6 mV (slow), 76.1 us (fast) | 76.3 to 99.6 mV | met |
+| rating_gate, rating_gate_1v5: \|Vgs\|, \|Vgb\| | <= 5 V | 4.83 V (fast) | 4.57 to 4.83 V | met |
+| rating_drain, rating_drain_1v5 | <= 10.5 V | 7.78 V (fast, from 1.5 V) | 6.71 to 7.78 V | met |
+| rating_mim, rating_mim_1v5 | <= 5 V | 3.89 V (fast, from 1.5 V) | 3.19 to 3.89 V | met |
+| rating_diode: margin to breakdown | >= 0 V | 1.15 V (fast) | 1.15 to 2.05 V | met |
+| rating_core, rating_core_1v5: 1.8 V devices | <= 1.98 V | 2.078 V (fast) | 1.79 to 2.08 V | **missed at fast** (pending; doc/failures.md 62) |
+| junction_fwd, junction_fwd_1v5 | <= 0.3 V | 1.18 V (slow, from 1.5 V) | 0.89 to 1.18 V | **missed** (pending; doc/failures.md 58) |
+| pump_vmin, pump_vmin_1v5 | >= -0.3 V | -1.69 V (fast) | -1.01 to -1.69 V | **missed** (pending; doc/failures.md 55, 58) |
 | vok_margin: vlogic_ok trip above ls_up resolve | >= 0 mV | 129.8 mV (fast) | 129.8 to 228.4 mV | met |
 | sinker_idle | <= 100 nA | 2.19 nA (fast) | | met |
 | cmp_offset: offset at 0.3 V, 8 mismatch samples | +-10 mV | -6.61 mV | -6.61 to +2.29 mV | met |
-| pump_nonoverlap: shortest gap between groups | >= 10 ns | 37.8 ns (slow) | 37.8 to 38.1 ns | met |
-| pump_start: the controller's start from VDC = 0 | rise >= 0 mV | 19.3 mV (slow) | 19.3 to 23.7 mV | met |
-| hbridge_fwd, hbridge_vds, hbridge_vgs | <= 0.3, 10.5, 5 V | 0.230 V (fast), 8.09 V (slow), 4.57 V (tt) | | met |
-| hbridge_rms_0v9, hbridge_rms_7v5 | +-5 % | -3.07 % (fast) | | met |
+| pump_nonoverlap: shortest gap between groups | >= 10 ns | 34.1 ns (slow) | 34.1 to 35.7 ns | met |
+| pump_start: the controller's start from VDC = 0 | rise >= 0 mV | 19.2 mV (slow) | 19.2 to 23.8 mV | met |
+| hbridge_fwd, hbridge_vds, hbridge_vgs | <= 0.3, 10.5, 5 V | 0.237 V (fast), 8.04 V (slow), 4.33 V (tt) | | met |
+| hbridge_rms_0v9, hbridge_rms_7v5 | +-5 % | -3.08 % (fast) | | met |
 | ctrl_spice_bridge / start / rate: controller as transistors | 0 / <= 70 us / 10 +-0.1 us | 0 / 46.0 us (slow) / 10 us | | met (extracted kit cells) |
 | ctrl_bench, ctrl_reset, ctrl_reset_state | 0 | 0 | | met (RTL and gate netlist in Icarus) |
 | flow: route violations, slack slow / fast, derate | 0, >= 0, >= 0, >= 5 % | 0, 0.58 ns, 0.17 ns, 5 % | | met (OpenROAD flow and OpenSTA) |
 | model_regulation, model_rampup | | not built | | pending |
 
-Further figures of the same CI run (no row): VDC ripple 92 to 107 mV at 1.5 V and 45 to 90 mV at
-0.3 V; vbat bounce at the macro's pin 3.1 to 11.3 mV, except reg_2v4 at tt, 26.6 mV (the same
-run whose ripple is 326 mV: see "Known behaviour" below); 55 to 153 accepted time points per
-10 us pump period in the regulation runs (printed as points_per_period).
+Further figures of the same CI run (no row): VDC ripple 68 to 107 mV at 1.5 V and 45 to 90 mV at
+0.3 V; vbat bounce at the macro's pin 3.6 to 12.4 mV; 57 to 156 accepted time points per 10 us
+pump period in the regulation runs (printed as points_per_period).
 
 ![reg_1v5 at tt](doc/plots/reg_1v5_tt.png)
 
@@ -103,20 +102,21 @@ in the first 40 us is the shutdown state (sinker on) until the controller leaves
 and the sinker is released; the regulation mean is taken from the first upward crossing of the
 window's mean after 0.15 ms to the last. The dip at 0.62 ms is the bridge's polarity change.
 
-Known behaviour of the whole-driver runs: the solver options of benches/opts.inc (reltol 1e-3,
-chgtol 1e-13, chosen for run time) can land one of the pump core's weak floating-domain latches
-in the other state inside one time step. The CI run of reg_2v4 at tt shows one such flip at
-1017 us (doc/failures.md 63): VDC loses 149 mV in that transfer and 134 mV as the next phase 1
-begins, which sets that run's 326 mV ripple and 26.6 mV vbat bounce; the same deck at reltol
-1e-4 (signoff sim, 11 minutes) has no flip and gives 153.6 mV and 10.4 mV. Every row is met all
-the same, but the tt figures of reg_2v4 carry the artifact; the item is open in signoff/pending
-(whole-driver-solver).
+Floating latches and the whole-driver solver options: with reltol 1e-3 and chgtol 1e-13
+(benches/opts.inc) a latch of a few fF whose own PMOS can swing it by volts in a few ns is a
+valid solution of a short retry step in its other state, and the charge tolerance does not see
+it. Such flips were found in the pump core's floating domains (21 in one reg_2v4 run at tt, one
+of which set a ripple of 326 mV: doc/failures.md 63 and 66) and in the bridge's high-side latch
+(doc/failures.md 60 and 67). Both latches now carry about 50 fF on each node with slow latch
+PMOS, so that only their inputs change their state; no uncommanded change of state was found
+after that in the runs of those entries (reg_2v4 at tt, blk_pump with the whole-driver options
+at every corner, copies at other tolerances).
 
 ## Commands
 
 The main job, the whole driver at typical with VREF 1.5 V (prints its figures and writes
-`build/sim_reg_1v5.png`, VDC and OUTP-OUTN; reg_1v5 at tt took 3.2 minutes on one thread in CI,
-with eight runs sharing eight cores):
+`build/sim_reg_1v5.png`, VDC and OUTP-OUTN; reg_1v5 at tt took 5.6 minutes on one thread in CI,
+with eight runs sharing eight cores, and 4.1 minutes alone):
 
     make sim
 
@@ -158,45 +158,57 @@ signoff/agalume.toml (reltol 1e-4, chgtol 1e-16); the two pump-core benches, whi
 cell, set chgtol back to ngspice's 1e-14 and bound their step at 0.1 us (doc/failures.md 65).
 
 A loose setting hides nothing only while the circuit is sound: in doc/failures.md 61 the
-latches of the pump core's floating domains flipped inside one time step, but only after a
-floating selector well had taken half of their supply; copies of the deck at reltol 1e-4 and
-at chgtol 1e-14 showed the droop without the flip. The keepers that mend the well removed the
-collapse at the default options.
+latches of the pump core's floating domains flipped inside one time step after a floating
+selector well had taken half of their supply (keepers now tie the wells), and in entries 63, 66
+and 67 latches of a few fF flipped with their supply intact, which the charge tolerance could
+not see (their nodes now carry about 50 fF; see above).
 
-Run times, from the CI run of fb7b959 on this machine (eight cores, eight ngspice runs at once,
+Run times, from the CI run of e78c529 on this machine (eight cores, eight ngspice runs at once,
 one thread each; wall time of each run):
 
 | bench | what | simulated | time points per pump period | run time |
 |---|---|---|---|---|
-| reg_1v5, reg_2v4 | whole driver regulating at 1.5 and 2.4 V | 1.15 ms | 92 to 153 | 2.3 to 4.9 min |
-| reg_0v3 (3 corners + 10 samples) | the same at 0.3 V | 1.15 ms | 55 to 59 | 1.2 to 1.8 min |
-| rampdown | 2.4 -> 0.3 V | 1.15 ms | | 1.6 to 1.8 min |
-| rampup | 0 -> 2.4 V at a 2.7 V cell | 1.25 ms | | 7.6 to 8.7 min |
-| startup, startup_late, startup_early | supplies ramped | 1.25 to 1.55 ms | | 4.1 to 8.3 min |
-| step0v9 | 0 -> 0.9 V at a 3.3 V cell | | | 1.3 to 1.6 min |
-| stress, stress_1v5 | every device's ratings and junctions (all nodes saved) | 1.35 ms | | 5.2 to 9.9 min |
-| blk_pump | pump_core in 1x, 2x, 3x, every device's stress | 262 us | 3640 to 3940 (block options) | 4.2 to 4.6 min |
-| blk_pump_start | pump_core started as the controller starts it | | 3750 | 2.7 to 3.0 min |
-| blk_ctrl_ch, blk_ctrl | controller as transistors, 50 ns step bound | | | 2.1 to 2.3, 0.6 to 0.7 min |
-| blk_vok_ramp, blk_hbridge, blk_cmp (8 samples), blk_sink | blocks | | | 0.1 to 0.6 min each run |
+| reg_1v5, reg_2v4 | whole driver regulating at 1.5 and 2.4 V | 1.15 ms | 95 to 156 | 4.5 to 8.2 min |
+| reg_0v3 (3 corners + 10 samples) | the same at 0.3 V | 1.15 ms | 57 to 61 | 1.8 to 2.6 min |
+| rampdown | 2.4 -> 0.3 V | 1.15 ms | | 2.2 to 2.6 min |
+| rampup | 0 -> 2.4 V at a 2.7 V cell | 1.1 ms | | 9.3 to 10.1 min |
+| startup, startup_late, startup_early | supplies ramped | 1.2 to 1.4 ms | | 6.7 to 11.4 min |
+| step0v9 | 0 -> 0.9 V at a 3.3 V cell | 0.7 ms | | 2.0 to 2.9 min |
+| stress, stress_1v5 | every device's ratings and junctions (all nodes saved) | 1.1, 1.05 ms | | 7.8 to 11.2 min |
+| blk_pump | pump_core in 1x, 2x, 3x, every device's stress | 262 us | 910 to 965 | 2.1 to 2.4 min |
+| blk_pump_start | pump_core started as the controller starts it | 183.5 us | 912 to 961 | 1.2 to 1.4 min |
+| blk_ctrl_ch, blk_ctrl | controller as transistors, 50 ns step bound | 120, 210 us | | 2.8 to 3.5, 0.8 min |
+| blk_vok_ramp, blk_hbridge, blk_cmp (8 samples), blk_sink | blocks | | | 0.1 to 0.7 min each run |
 | flow | OpenROAD flow of the controller, OpenSTA at slow and fast | | | 1.2 min |
-| whole of `make check` (CI), eight cores | | | | 25.5 min wall, 180.1 CPU-minutes (user + system), fb7b959 |
-| whole of `make check` (CI), two cores (taskset -c 0,1) | | | | 87.2 min wall, 170.7 CPU-minutes, fb7b959, the same figures row for row |
+| whole of `make check` (CI), eight cores | | | | 31.8 min wall, 233.4 CPU-minutes (user + system), e78c529 |
+| the same, revision fb7b959 (before the latch redesign), eight / two cores | | | | 25.5 / 87.2 min wall, 180.1 / 170.7 CPU-minutes |
 
-Budgets: 250 time points per pump period is met by the regulation runs (55 to 153, against 317 to
-504 before the pump core of doc/failures.md 56-59); the ramp-up, which transfers in every period,
-took about 270 in a 3x window (the saved-node copy of doc/failures.md 61). 3 minutes for 1.15 ms
-is met by reg_0v3 and rampdown at every corner and by reg_1v5 and reg_2v4 at fast (2.7 and 2.3
-min), not by reg_1v5 and reg_2v4 at tt and slow (3.2 to 4.9 min). The CI's 150 CPU-minutes are not
-met: the CI takes 170.7 to 180.1 CPU-minutes, 87.2 minutes on two cores (inside the 120-minute
-limit with 33 minutes to spare, not the aimed margin); the largest shares are stress (25 CPU-
-minutes over three corners), rampup (24), reg_0v3 with its 10 samples (19), startup (18) and
-stress_1v5 (17). What the time per point costs now is set by the number of devices that every
-Newton iteration evaluates (about 16 ms a time point in reg_1v5 at tt). The MOS count of one
-channel with the shared part, by block (counted from the netlists, not a profile): pump_core 340,
-the 14 ls_up 182, the 8 comparators 161, hbridge 110, the 7 ls_down 81, sinker 70, the
-controller's kit output buffers 90, vlogic_ok 29, bias 10: about 1070 BSIM4 devices. The next
-steps are at the largest groups: pump_core's floating-domain logic and the level shifters.
+Budgets, not met. The CI's 150 CPU-minutes: this revision's CI took 233.4 CPU-minutes on eight
+cores; the two-core run was not made for it (CPU-minutes over two give about 117 minutes, too
+close to the 120-minute limit: open in signoff/pending, ci-budget). Two things raised it
+against fb7b959. (1) The latch capacitors of doc/failures.md 66 and 67: reg_1v5 at tt alone on
+a quiet machine took 244 s at 108 time points per pump period, against 205 s at 105 for fb7b959
+in the same hour, so about 16 % more per time point. (2) The machine's speed: blk_ctrl_ch at
+tt, whose circuit did not change, took 141 s in the CI of fb7b959, 200 s in this CI and 183 s
+alone afterwards. Cuts made in this revision: the pump block benches went from 21.4 to 10.7
+CPU-minutes (doc/failures.md 65), and the start-up, ramp-up and stress records were cut to
+what their rows read (rampup 1.25 -> 1.1 ms, startup 1.35 -> 1.2 ms, startup_late/early 1.55 ->
+1.4 ms, stress 1.35 -> 1.1 ms, stress_1v5 1.15 -> 1.05 ms). A 2 us step bound instead of 1 us
+was tried on reg_0v3 at tt and saved nothing (53.7 against 57.7 points per period, 139 against
+131 s). The largest shares now: stress 31.3 CPU-minutes (about 1.5 times the time of startup per
+simulated ms: stress at tt 639 s for 1.1 ms, startup at tt 455 s for 1.2 ms; whether saving
+every node or its extra mode changes cost that was not separated), rampup 29.4, reg_0v3 with
+its 10 samples 28.9, startup 25.7, stress_1v5 24.7.
+
+3 minutes for 1.15 ms: not met; reg_1v5 at tt took 4.1 minutes alone (above). 250 time points
+per pump period: met by the regulation runs (57 to 156). Where the time of a point goes: a
+150 us copy of reg_1v5 at tt with `rusage` (before the latch redesign) spent 73 % of its
+transient in device evaluation (28.8 of 39.6 s), 13 % in factoring; 23 % of its time points
+were rejected and it took 6.3 Newton iterations per accepted point. The MOS count of one channel
+with the shared part, by block (counted from the netlists): pump_core 364, the 14 ls_up 182,
+the 8 comparators 161, hbridge 110, the 7 ls_down 81, sinker 70, the controller's kit output
+buffers 90, vlogic_ok 29, bias 10: about 1100 BSIM4 devices. The next steps are at the largest
+groups (pump_core's floating-domain logic and the level shifters) and at the stress benches.
 
 ## Documents
 
