@@ -181,11 +181,12 @@ one thread each; wall time of each run):
 | blk_vok_ramp, blk_hbridge, blk_cmp (8 samples), blk_sink | blocks | | | 0.1 to 0.7 min each run |
 | flow | OpenROAD flow of the controller, OpenSTA at slow and fast | | | 1.2 min |
 | whole of `make check` (CI), eight cores | | | | 31.8 min wall, 233.4 CPU-minutes (user + system), e78c529 |
+| the same again, revision a9aadac (documents since e78c529), eight cores | | | | 28.2 min wall, 209.4 CPU-minutes, the same figures row for row |
 | the same, revision fb7b959 (before the latch redesign), eight / two cores | | | | 25.5 / 87.2 min wall, 180.1 / 170.7 CPU-minutes |
 
-Budgets, not met. The CI's 150 CPU-minutes: this revision's CI took 233.4 CPU-minutes on eight
-cores; the two-core run was not made for it (CPU-minutes over two give about 117 minutes, too
-close to the 120-minute limit: open in signoff/pending, ci-budget). Two things raised it
+Budgets, not met. The CI's 150 CPU-minutes: this revision's CI took 233.4 and 209.4 CPU-minutes
+on eight cores in two runs; the two-core run was not made for it (CPU-minutes over two give 105
+to 117 minutes, too close to the 120-minute limit: open in signoff/pending, ci-budget). Two things raised it
 against fb7b959. (1) The latch capacitors of doc/failures.md 66 and 67: reg_1v5 at tt alone on
 a quiet machine took 244 s at 108 time points per pump period, against 205 s at 105 for fb7b959
 in the same hour, so about 16 % more per time point. (2) The machine's speed: blk_ctrl_ch at
