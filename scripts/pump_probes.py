@@ -17,8 +17,10 @@ each term, then the largest or smallest term):
   vmim_max_v    largest |V| across any cap_mim_m3_1 of the core
   vgs_top_max_v largest |Vgs| or |Vgb| of a MOS with a terminal on a flying-capacitor top
                 (at1, at23, bt1, bt23); vmim_top_max_v largest |V| across a MIM on a top
+  hv_gate_v     the larger of vgs_max_v and vgb_max_v: the gate rating's figure
 The reduction runs after the transient, so the probes cost the simulation nothing.
 Usage: python3 scripts/pump_probes.py benches/blk_pump.sp benches/blk_pump_start.sp
+       benches/blk_pump_3x.sp
        python3 scripts/pump_probes.py --list   (every term with its index, as the benches name
        the terms past a limit)
 The benches instantiate the core as xdut.
@@ -157,8 +159,10 @@ def probes(path):
                             ("vgs_top_max_v", "max", tvgs), ("vmim_top_max_v", "max", tmim)):
         red += reduce(name, op, terms)
         listed.append((name, sorted(set(terms))))
+    red += ["* hv_gate_v: the larger of vgs_max_v and vgb_max_v", "let hv_gate_v = vgs_max_v",
+            "if vgb_max_v > hv_gate_v", "let hv_gate_v = vgb_max_v", "end"]
     red.append("print fwd_max_v vmin_pump_v vgs_max_v vgb_max_v vds_max_v vmim_max_v")
-    red.append("print vgs_top_max_v vmim_top_max_v")
+    red.append("print vgs_top_max_v vmim_top_max_v hv_gate_v")
     return {"save": save, "reduce": red, "terms": listed}
 
 

@@ -83,6 +83,19 @@ def test_vgs_source_is_lower_terminal(tmp_path):
     assert out["vgs_max_v"] == pytest.approx(2.5, abs=0.01)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_hv_gate_takes_the_larger_in_both_orders(tmp_path):
+    # NMOS gate 3 V, body vss: |Vgb| 3 V against |Vgs| 2.5 V (source 0.5 V): the gate-body term
+    out, _ = run(tmp_path, {"g": "3", "s": "0.5", "s2": "1", "w": "3", "d": "5", "at1": "2"})
+    assert out["vgs_max_v"] == pytest.approx(2.5, abs=0.01)
+    assert out["vgb_max_v"] == pytest.approx(3.0, abs=0.01)
+    assert out["hv_gate_v"] == pytest.approx(3.0, abs=0.01)
+    # source at -1.5 V: |Vgs| 4.5 V now above |Vgb| 3 V: the gate-source term
+    out, _ = run(tmp_path, {"g": "3", "s": "-1.5", "s2": "1", "w": "3", "d": "5", "at1": "2"})
+    assert out["vgs_max_v"] == pytest.approx(4.5, abs=0.01)
+    assert out["hv_gate_v"] == pytest.approx(4.5, abs=0.01)
+
+
 def test_missing_core_fails(tmp_path):
     f = tmp_path / "core.spice"
     f.write_text(".subckt other a b\n.ends other\n")
