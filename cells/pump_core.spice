@@ -53,8 +53,8 @@
 *   only inside a short window decoded from static levels (for t_avdc/t_bvdc: from the fall of
 *   the transfer line until the top's vbat switch is commanded on again, where the top still
 *   sits at vdc; for par: 0.1 us after A1's top has been at vbat for the refresh delay). That
-*   PMOS's gate is held at or above lo - |Vth| by a diode-connected PMOS from lo (a channel, not
-*   a junction, so no p+/n-well diode conducts forward). The on-level comes through an NMOS in
+*   PMOS's gate is held at or above lo - Vth by a substrate NMOS with gate and drain on lo (a
+*   channel, not a junction: the clamp of pc_latchw). The on-level comes through an NMOS in
 *   the domain's p-well, which withstands the gate at vdc.
 * - t_bvdc has a series NMOS pair (bodies at vss) that conducts in 1x (t_bvdc and not par), where
 *   vdc (0.9..2.5 V) is too low for the PMOS alone; the vbat-gated NMOS next to vdc keeps the
@@ -164,8 +164,8 @@ XCqb qb hi sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * domain may be lifted: pc_latch alone would need tens of ns to flip through its 0.42/8 PMOS.
 * The outside 0.42/4 NMOS pulls s (set) or r (reset) toward vss; s or r turns on a 4/0.5 PMOS
 * that drives q or qb to hi, so the latch flips within a few ns and no latch node is pulled
-* below lo from outside.
-.subckt pc_latchw q qb s r hi lo
+* below lo from outside. sub: the substrate (vss), body of the clamps.
+.subckt pc_latchw q qb s r hi lo sub
 XL q qb hi lo pc_latch
 XPs q s hi hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPr qb r hi hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -175,10 +175,16 @@ XPks s lo hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.4
 XPkr r lo hi hi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ keepers: hold s and r at hi (2-3 uA at |Vgs| = vbat) so that XPs and XPr stay off; the
 *   outside NMOS (17-21 uA) overrides them inside its window only, so no static current flows
-XPcs lo s s hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPcr lo r r hi sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ^ clamps by a channel (as XPcav): in a lifted domain s and r stop about |Vth| under lo, so
-*   XPs, XPr and the clamps see |Vgs|, |Vgb| <= vbat + |Vth|; the window's current comes from lo
+XNcs lo lo s sub sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNcr lo lo r sub sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ clamps by a channel, not a junction: a substrate NMOS with gate and drain on lo conducts
+*   once s or r falls one threshold under lo, so in a lifted domain XPs and XPr see |Vgs| and
+*   |Vgb| of at most (hi - lo) + Vth; the window's current comes from lo. Off (Vgs = 0) while s
+*   and r rest at hi. Its threshold carries the body effect of s itself, ~1-2.5 V over the
+*   substrate, not that of the whole domain: a PMOS clamp has its body at hi, vbat over its
+*   source lo, and with a 3.3 V cell at slow, -40 C stopped r 2 V under lo (XPr 5.40 V,
+*   doc/failures.md 68). Gate to body = lo, at most vdc - vbat (4.78 V in blk_pump_3x, 2.7 V
+*   cell); drain to body up to 7.5 V. 4 um: ~5 uA/um at the window's 17-21 uA, near threshold
 .ends pc_latchw
 
 * Edge windows of a line (ground domain, static logic): d follows a ~25 ns late (tt; ~15-40 ns
@@ -364,7 +370,7 @@ XMcta at1 g_cta vbat mca sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 p
 * ^ A1 top to vbat: ~1 kOhm; charges 60 pF (with par) in phase 1 with c_bot: tau ~ 0.1 us
 
 * -- t_abb: A1 top to B bottom (bb <= mca always, so the domain's hi is its off-level and well)
-XLab q_ab qb_ab s_ab r_ab mca la pc_latchw
+XLab q_ab qb_ab s_ab r_ab mca la vss pc_latchw
 XNab1 s_ab set_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNab2 r_ab rw_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNab3 q_ab rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -398,7 +404,7 @@ XPkav2 m_av g_av vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=
 XDnav vss m_av sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwav vss w_av sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
 * ^ n-well to substrate of the two selector wells (~15 x 10 um, ~10 x 6 um)
-XLav q_av qb_av s_av r_av mca la pc_latchw
+XLav q_av qb_av s_av r_av mca la vss pc_latchw
 XNav1 s_av set_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNav2 r_av rw_av vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNav3 q_av rfra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -423,10 +429,10 @@ XPavd g_av pdg_av mca w_av sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 *   near Vgs = 0 there); its gate rests at w_av (off even when the switch gate stands at vdc)
 XRavd w_av pdg_av vss sky130_fd_pr__res_high_po w=0.35 l=220
 * ^ ~200 kOhm: returns pdg_av to w_av after the window (~15 uA inside it, ~2 ns after it)
-XPcav la pdg_av pdg_av w_av sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ^ clamp by a channel, not a junction: a PMOS from la with gate and drain on pdg_av conducts
-*   once pdg_av falls |Vth| under la, so XPavd sees |Vgs| <= vbat + |Vth| (< 4.5 V) inside the
-*   window; its p+ sit at la and pdg_av, both under its well w_av
+XNcav la la pdg_av vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ clamp as in pc_latchw (substrate NMOS, gate and drain on la): conducts once pdg_av falls one
+*   threshold under la, so XPavd sees |Vgs|, |Vgb| <= (mca - la) + Vth inside the window, with
+*   the domain lifted to vdc in 2x; 4 um, as XNcbv, for the window's pull-down and XRavd
 XMav at1 g_av vdc m_av sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ 2x transfer, in series with t_abot: ~1 kOhm at |Vgs| = vbat, ~1.5 kOhm at the bottom of 2x
 
@@ -456,10 +462,10 @@ XPpau g_pa mca w_pa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XNpa5 pdg_pa win_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPpad g_pa pdg_pa mca w_pa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRpad w_pa pdg_pa vss sky130_fd_pr__res_high_po w=0.35 l=220
-XPcpa la pdg_pa pdg_pa w_pa sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNcpa la la pdg_pa vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ turn-off after par falls: with at1 = at23 = vbat both holds sit at Vgs = 0, so the gate is
-*   taken to mca inside the 0.1 us window (la = 0, mca = vbat there); the MOS clamp (as XPcav)
-*   keeps pdg_pa >= la - |Vth|
+*   taken to mca inside the 0.1 us window (la = 0, mca = vbat there); the clamp (as XNcav)
+*   keeps pdg_pa >= la - Vth should the domain still be lifted
 XMpa at1 g_pa at23 m_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ carries the 40 pF of A2+A3: ~0.5 kOhm keeps at23 - at1 small in the 3x transfer
 
@@ -519,7 +525,7 @@ XPkbv2 m_bv g_bv vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=
 * ^ keepers as for t_avdc: in a 1x or 3x transfer bt1 = vdc = mcb
 XDnbv vss m_bv sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=50 rs_int=0
 XDnwbv vss w_bv sky130_fd_pr__diode_pw2nd_11v0 area=60 perim=32 rs_int=0
-XLbv q_bv qb_bv s_bv r_bv mcb lb pc_latchw
+XLbv q_bv qb_bv s_bv r_bv mcb lb vss pc_latchw
 XNbv1 s_bv set_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNbv2 r_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNbv3 q_bv rfrb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -531,15 +537,13 @@ XNbv4 pdg_bv rw_bv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0
 XPbvd g_bv pdg_bv mcb w_bv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRbvd w_bv pdg_bv vss sky130_fd_pr__res_high_po w=0.35 l=220
 XNcbv lb lb pdg_bv vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ^ the clamp of domain B is an NMOS (gate and drain on lb, source pdg_bv, in the substrate):
-*   conducts once pdg_bv falls ~1 V under lb, off (Vgs = 0) while pdg_bv rests above lb. A PMOS
-*   clamp as on the A side sat in w_bv, up to 3.6 V over lb after a 3x transfer: its body
-*   effect let pdg_bv fall 1.7-1.9 V under lb, and XPbvd saw |Vgb| = w_bv - pdg_bv = 5.3-5.4 V
-*   (doc/failures.md 64); the NMOS's Vsb is pdg_bv itself (~1.3 V), and it needs no well.
-*   4 um: it carries the window's pull-down and XRbvd (~50-90 uA) at ~0.4 V of overdrive; at
-*   1 um pdg_bv still fell 1.3 V under lb and XPbvd saw 5.02 V at fast
+* ^ clamp as in pc_latchw (substrate NMOS, gate and drain on lb, source pdg_bv): conducts once
+*   pdg_bv falls ~1-1.5 V under lb; a PMOS clamp in w_bv, up to 3.6 V over lb after a 3x
+*   transfer, let XPbvd see 5.3-5.4 V (doc/failures.md 64). 4 um: it carries the window's
+*   pull-down and XRbvd (~50-90 uA) at ~0.4 V of overdrive; at 1 um pdg_bv still fell 1.3 V
+*   under lb and XPbvd saw 5.02 V at fast
 * ^ drive as for t_avdc (on to lb, holds with XPbvh1 in the domain well mcb, pull-up from w_bv,
-*   turn-off window, MOS clamp)
+*   turn-off window, clamp)
 XMbv bt1 g_bv vdc m_bv sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ 3x output switch (~0.5 kOhm) and, with the NMOS pair, the 1x output switch
 

@@ -204,3 +204,9 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - rewritten with the core's redesign (MOS precharge, MOS window clamps, well keepers)
      - reading
      - done: the comments describe the core as built
+   * - P1
+     - a window-driven PMOS of a lifted domain past 5 V: 3.3 V cell, slow or typical, cold
+     - high
+     - substrate NMOS window clamps (doc/failures.md 68)
+     - rating_gate_pump3x, rating_gate_pump2x
+     - met at 18 crossings each (signoff sim, schematic)

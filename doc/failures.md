@@ -635,3 +635,45 @@ one with delay lines. Its failures are kept here for the next attempt.
     4.33 / 4.19 V (4.37 / 4.57 / 4.42), hbridge_rms_7v5 -3.065 / -3.068 / -3.075 %; the high
     side turns off 16 / 13 / 13 ns after hs falls (6 / 5 / 5 ns), its gate drive is 0.06-0.08 V
     lower.
+## pump_core window clamps with a 3.3 V cell
+68. **Window-latch PMOS of a lifted domain past the gate rating** (blk_pump_3x, steady 3x at VDC
+    7.2 V, signoff sim, schematic, the revision before this entry: rating_gate_pump3x 5.40 V at
+    slow with a 3.3 V cell, 5.20 V at tt, 4.89 V at fast; over slow / tt / fast x -40 / 27 /
+    125 C x 2.7 / 3.3 V, every run with a 3.3 V cell below 125 C missed, 5.12 to 5.40 V, every
+    run at 2.7 V met, 4.74 to 4.79 V). The worst device was XLbv's XPr (pc_latchw of t_bvdc,
+    domain B): at the reset window after a 3x transfer, with the domain lifted to vdc, r_bv fell
+    2.0 V under lb and XPr saw |Vgs| = |Vgb| = (mcb - lb) + 2.0 V; XLbv's XPs and XLab's XPr
+    and XPs passed 5 V too. The project's corners had not shown it: they pair the 3.3 V cell
+    with fast devices at 125 C alone, where the threshold is lowest. A copy of the bench in steady
+    2x at the top of 2x (VDC 1.7 vbat, not committed as such; now benches/blk_pump_2x.sp) showed
+    the same in domain A: XLav's XPs and XPr 5.07 V and XPavd 5.08 V at slow, -40 C, 3.3 V;
+    5.05 V at tt, -40 C; 5.01 V at fast, -40 C. Cause: the clamps that stop s, r and pdg_av one
+    threshold under lo were PMOS with their body at hi (XPcs, XPcr) or at a well above it (XPcav
+    in w_av, XPcpa in w_pa); their source is lo, so their |Vth| carries the body effect of the
+    whole domain voltage (vbat), about 2.0 V at slow, -40 C with a 3.3 V cell against 1.1 V
+    without it. The bound vbat + |Vth| that the cell's comment gave passes 5 V once |Vth|
+    passes about 1.6 V. It is the mechanism of entry 64's XPbvd. Two attempts, each over the 18
+    crossings of both benches (signoff sim --at, schematic): (1) the clamps of pc_latchw become
+    substrate NMOS (gate and drain on lo, source s or r, body vss), as XNcbv: blk_pump_3x 4.51
+    to 4.78 V, but the 2x copy kept XPavd at 5.08 V through XPcav; (2) XPcav and XPcpa become
+    the same substrate NMOS (4 um, as XNcbv): blk_pump_3x 4.51 to 4.78 V (the largest now lb to
+    the substrate, the clamps' gate-body, at fast, -40 C, 2.7 V, 4.78 V as before the change;
+    XLbv's XPr 4.76 V at slow, -40 C, 3.3 V), blk_pump_2x 3.58 to 4.51 V. Fix: attempt 2. The
+    NMOS threshold carries the body effect of its source s (1 to 2.5 V over the substrate in a
+    lifted domain), not that of the whole domain. Its n+ at lo adds a junction to the substrate
+    that is forward only where lo itself falls under vss, as XNra's and XNrb's drains already
+    are (G1). Other runs with the fix (signoff sim, schematic): stress at slow / tt / fast
+    rating_gate 4.41 / 4.67 / 4.56 V, junction_fwd 1.123 / 1.041 / 0.891 V, pump_vmin -1.000 /
+    -1.046 / -1.689 V, rating_core 2.0775 V at fast; stress_1v5 4.24 / 4.51 / 4.58 V, 1.182 /
+    1.106 / 0.946 V, -0.967 / -1.032 / -1.690 V (the CI of e78c529, before: 4.57-4.83 V,
+    1.12 / 1.04 / 0.89, -1.05 / -1.05 / -1.69; 1.18 / 1.10 / 0.94, -1.01 / -1.03 / -1.69);
+    blk_pump gap_min 34.3 / 35.2 / 35.8 ns and C_eff within 0.13 % of before; blk_pump_start
+    rise_min 19.24 / 21.42 / 23.76 mV as before; blk_pump with the whole-driver solver options
+    (a copy, not committed, 1 us step bound) at slow, tt and fast: no uncommanded change of
+    state of the seven pump latches (as before, at slow). The bench's own gaps matter here:
+    with blk_pump's fixed 30-40 ns gaps between the groups, slow at 125 C also showed XPbvd at
+    5.39 V (3.3 V) and 5.12 V (2.7 V, 27 C), with the turn-off window of t_bvdc still open as
+    phase 1 took domain B down; with ctrl_ch's handshake (each group raised once the other's ack
+    has fallen), which blk_pump_3x and blk_pump_2x follow, the ack's delay outlasts the window
+    and those runs did not show it (before the fix: 4.74 V at 2.7 V; at 3.3 V the window latch
+    set the figure, 5.00 V).
