@@ -61,7 +61,7 @@ that gave it, and the range over the corners. The whole list of a run's rows and
 | regulation_0v3_mismatch: 10 fixed-seed samples | +-57 mV | +21.32 mV (tt, sample 1) | -1.11 to +21.32 mV | met |
 | regulation_1v5: mean VDC - 4.5 V | +-165 mV | +4.07 mV (fast) | -1.05 to +4.07 mV | met |
 | regulation_2v4: mean VDC - 7.2 V | +-246 mV | +12.23 mV (fast) | -3.61 to +12.23 mV | met |
-| ripple: VDC peak-to-peak, VREF 2.4 V | <= 400 mV | 175.0 mV (fast) | 114.0 to 175.0 mV | met (schematic core; the row names the extracted core) |
+| ripple: VDC peak-to-peak, VREF 2.4 V | <= 400 mV | 175.0 mV (fast), at the CI run's bridge-clock phase: the figure moves with where the bridge edge falls in the pump's limit cycle | 114.0 to 175.0 mV | met (schematic core; the row names the extracted core) |
 | rampup: 0 -> 2.4 V settled, 2.7 V cell | <= 1000 us | 726 us (fast) | 676 to 726 us | met (schematic core); stretch 500 us not met |
 | rampdown: 2.4 -> 0.3 V settled | <= 100 us | 48.0 us (slow) | 31.2 to 48.0 us | met |
 | bridge_1v5, bridge_2v4: RMS against mean VDC | +-5 % | -3.08 % (fast), -3.09 % (fast) | -3.09 to -3.07 % | met |
