@@ -27,7 +27,7 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - divider 35 MOhm MIM-compensated; C_eff 30 pF in 3x; reservoir 800 pF effective; sinker
        idle <= 20 nA; precharge of VDC toward the cell
      - locked row rampup (benches/rampup.sp, every corner at 2.7 V); blk_div; sinker_idle
-     - rampup met at slow, tt and fast: 676, 696 and 726 us in CI (doc/failures.md 61);
+     - rampup met at slow, tt and fast: 686, 696 and 736 us in CI (doc/failures.md 61);
        open: the row names the extracted pump core, which is not drawn yet (signoff/pending,
        pump_core-layout).
        sinker_idle met in CI
@@ -93,8 +93,8 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - controller co-simulated in the whole-driver decks (d_cosim, Icarus); ls_up with 13 MOS;
        one solver setting; bench times recorded
      - README bench table; points_per_period printed by the regulation benches
-     - open: 57 to 156 time points per pump period (budget 250) and every whole-driver bench in
-       CI, but a 1.15 ms run takes 4.1 minutes alone (target 3) and the CI of e78c529 233
+     - open: 56 to 157 time points per pump period (budget 250) and every whole-driver bench in
+       CI, but a 1.15 ms run takes 4.1 minutes alone (target 3) and the CI of 7e049c1 219
        CPU-minutes on eight cores (aim 150; the two-core run not made): the cost is per time
        point, set by the device count, and the stress benches take the largest share (README;
        signoff/pending ci-budget). The latches that the loose options flipped inside one step
@@ -112,8 +112,8 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - precharge only while 2x or 3x is wanted, VDC below 0.7 VBAT (vhi) and below target;
        stops at once (not at a clock) when vhi or the regulation comparator rises
      - step0v9_peak, step0v9_settle; ctrl_bench models the precharge
-     - logic in CI; step0v9_peak and step0v9_settle met at every corner (99.6 mV at slow and
-       76.1 us at fast worst) in CI
+     - logic in CI; step0v9_peak and step0v9_settle met at every corner (97.3 mV at tt and
+       66.1 us at fast worst) in CI
    * - S3
      - DC or 500 Hz passes the bridge rows
      - high
@@ -143,7 +143,7 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
        stress and stress_1v5 (pump_vmin, junction_fwd)
      - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start met at slow, tt and fast
        with the bench that follows the controller's start (rise_min_mv 19.2 to 23.8,
-       schematic); stress and stress_1v5 at slow, tt and fast (CI of e78c529): pump_vmin -1.01
+       schematic); stress and stress_1v5 at slow, tt and fast (CI of 7e049c1): pump_vmin -0.97
        to -1.69 V and junction_fwd 0.89 to 1.18 V missed, open (signoff/pending)
    * - F2
      - the limit cycle at VREF 0.3 V is wider than the ramp-down band at fast
@@ -157,10 +157,10 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - high
      - as F1; blk_pump probes every device on a flying-capacitor top
      - stress_1v5 (start at 1.5 V, every entry); blk_pump vtop figures
-     - stress_1v5 at slow, tt and fast (CI of e78c529): rating_mim_1v5 met (3.89 V at fast);
-       rating_gate_1v5 met, 4.57 to 4.82 V (the gate-drive PMOS of the vdc switches moved into
-       the domain wells, selectors gated by the domain tops, an NMOS window clamp: doc/failures.md
-       64)
+     - stress_1v5 at slow, tt and fast (CI of 7e049c1): rating_mim_1v5 met (3.89 V at fast);
+       rating_gate_1v5 met, 4.24 to 4.58 V (the gate-drive PMOS of the vdc switches moved into
+       the domain wells, selectors gated by the domain tops, NMOS window clamps: doc/failures.md
+       64, 68)
    * - F4
      - forward-biased p+/n-well diodes are substrate PNP emitters
      - high
@@ -171,7 +171,7 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
        window clamps) and the selector wells that tie are held by keepers (doc/failures.md
        61), but the stress runs still show forward junctions of selector wells, stack nodes
        and domain latch nodes at the lifts, 0.89 to 1.12 V at slow, tt and fast (CI of
-       e78c529; doc/failures.md 58): open; junction_fwd in CI (signoff/pending)
+       7e049c1; doc/failures.md 58): open; junction_fwd in CI (signoff/pending)
    * - L1
      - reg_0v3's window depends on where the limit cycles fall
      - medium
@@ -209,4 +209,4 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - high
      - substrate NMOS window clamps (doc/failures.md 68)
      - rating_gate_pump3x, rating_gate_pump2x
-     - met at 18 crossings each (signoff sim, schematic)
+     - met in CI (4.77 V at slow) and at 18 crossings each (signoff sim, schematic)
