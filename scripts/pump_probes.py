@@ -20,7 +20,7 @@ each term, then the largest or smallest term):
   hv_gate_v     the larger of vgs_max_v and vgb_max_v: the gate rating's figure
 The reduction runs after the transient, so the probes cost the simulation nothing.
 Usage: python3 scripts/pump_probes.py benches/blk_pump.sp benches/blk_pump_start.sp
-       benches/blk_pump_3x.sp
+       benches/blk_pump_3x.sp benches/blk_pump_2x.sp
        python3 scripts/pump_probes.py --list   (every term with its index, as the benches name
        the terms past a limit)
 The benches instantiate the core as xdut.
