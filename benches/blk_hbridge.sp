@@ -78,6 +78,8 @@ Rlc09 op09 on09 10meg
 + v(x75.xln.q) v(x75.xln.qb) v(x75.xln.xg) v(x75.xln.gr) v(x75.xln.sb) v(x75.xln.rb) v(x75.xln.fb) v(x75.xln.fbn) v(x75.xln.css) v(x75.xln.csr) v(x75.xln.csf) v(x75.xln.sg) v(x75.xln.so)
 + v(x09.xlp.q) v(x09.xlp.qb) v(x09.xlp.xg) v(x09.xlp.gr) v(x09.xlp.sb) v(x09.xlp.rb) v(x09.xlp.fb) v(x09.xlp.fbn) v(x09.xlp.css) v(x09.xlp.csr) v(x09.xlp.csf) v(x09.xlp.sg) v(x09.xlp.so)
 + v(x09.xln.q) v(x09.xln.qb) v(x09.xln.xg) v(x09.xln.gr) v(x09.xln.sb) v(x09.xln.rb) v(x09.xln.fb) v(x09.xln.fbn) v(x09.xln.css) v(x09.xln.csr) v(x09.xln.csf) v(x09.xln.sg) v(x09.xln.so)
++ v(x45.xlp.g) v(x45.xlp.bt) v(x45.xlp.gr) v(x45.xlp.sb) v(x45.xlp.rb) v(x45.xlp.fb) v(x45.xlp.css) v(x45.xlp.csr) v(x45.xlp.csf) v(x45.xlp.sg) v(x45.xlp.so)
++ v(x45.xln.g) v(x45.xln.bt) v(x45.xln.gr) v(x45.xln.sb) v(x45.xln.rb) v(x45.xln.fb) v(x45.xln.css) v(x45.xln.csr) v(x45.xln.csf) v(x45.xln.sg) v(x45.xln.so)
 
 * RMS of outp - outn over the second period, against the mean vdc there
 .meas tran rms75 rms par('v(op75)-v(on75)') from={t1} to={t1+tp}
@@ -169,6 +171,15 @@ Rlc09 op09 on09 10meg
 .meas tran vgsn75 max par('max(max(max(max(abs(v(x75.xln.g)-v(on75)),abs(v(x75.xln.bt)-v(on75))),max(abs(v(x75.xln.gr)-max(v(x75.xln.bt),v(vbat))),abs(v(x75.xln.gr)-v(x75.xln.bt)))),max(max(abs(v(x75.xln.bt)-v(x75.xln.sb)),abs(v(x75.xln.bt)-v(x75.xln.rb))),max(abs(v(x75.xln.bt)-v(x75.xln.fb)),abs(v(vbat)-min(v(x75.xln.rb),v(x75.xln.csr)))))),max(max(abs(v(vbat)-min(v(x75.xln.sb),v(x75.xln.css))),abs(v(vbat)-min(v(x75.xln.fb),v(x75.xln.csf)))),max(abs(v(vbat)-min(v(x75.xln.g),v(x75.xln.sg))),abs(v(vbat)-min(v(on75),v(x75.xln.so))))))') from={t0} to={t1+tp}
 .meas tran vds_max_v param='max(vdsp75,vdsn75)'
 .meas tran vgs_max_v param='max(vgsp75,vgsn75)'
+* the same gate terms over all three VDC copies: the clamps of the floating
+* input nodes hold them one threshold (with the body effect of bt - out)
+* under out, and bt - out is the largest at a middle VDC, where the
+* bootstrap droops least (row rating_gate_hbridge, read with a 3.3 V cell)
+.meas tran vgrp45 max par('max(max(max(max(abs(v(x45.xlp.g)-v(op45)),abs(v(x45.xlp.bt)-v(op45))),max(abs(v(x45.xlp.gr)-max(v(x45.xlp.bt),v(vbat))),abs(v(x45.xlp.gr)-v(x45.xlp.bt)))),max(max(abs(v(x45.xlp.bt)-v(x45.xlp.sb)),abs(v(x45.xlp.bt)-v(x45.xlp.rb))),max(abs(v(x45.xlp.bt)-v(x45.xlp.fb)),abs(v(vbat)-min(v(x45.xlp.rb),v(x45.xlp.csr)))))),max(max(abs(v(vbat)-min(v(x45.xlp.sb),v(x45.xlp.css))),abs(v(vbat)-min(v(x45.xlp.fb),v(x45.xlp.csf)))),max(abs(v(vbat)-min(v(x45.xlp.g),v(x45.xlp.sg))),abs(v(vbat)-min(v(op45),v(x45.xlp.so))))))') from={t0} to={t1+tp}
+.meas tran vgrn45 max par('max(max(max(max(abs(v(x45.xln.g)-v(on45)),abs(v(x45.xln.bt)-v(on45))),max(abs(v(x45.xln.gr)-max(v(x45.xln.bt),v(vbat))),abs(v(x45.xln.gr)-v(x45.xln.bt)))),max(max(abs(v(x45.xln.bt)-v(x45.xln.sb)),abs(v(x45.xln.bt)-v(x45.xln.rb))),max(abs(v(x45.xln.bt)-v(x45.xln.fb)),abs(v(vbat)-min(v(x45.xln.rb),v(x45.xln.csr)))))),max(max(abs(v(vbat)-min(v(x45.xln.sb),v(x45.xln.css))),abs(v(vbat)-min(v(x45.xln.fb),v(x45.xln.csf)))),max(abs(v(vbat)-min(v(x45.xln.g),v(x45.xln.sg))),abs(v(vbat)-min(v(on45),v(x45.xln.so))))))') from={t0} to={t1+tp}
+.meas tran vgrp09 max par('max(max(max(max(abs(v(x09.xlp.g)-v(op09)),abs(v(x09.xlp.bt)-v(op09))),max(abs(v(x09.xlp.gr)-max(v(x09.xlp.bt),v(vbat))),abs(v(x09.xlp.gr)-v(x09.xlp.bt)))),max(max(abs(v(x09.xlp.bt)-v(x09.xlp.sb)),abs(v(x09.xlp.bt)-v(x09.xlp.rb))),max(abs(v(x09.xlp.bt)-v(x09.xlp.fb)),abs(v(vbat)-min(v(x09.xlp.rb),v(x09.xlp.csr)))))),max(max(abs(v(vbat)-min(v(x09.xlp.sb),v(x09.xlp.css))),abs(v(vbat)-min(v(x09.xlp.fb),v(x09.xlp.csf)))),max(abs(v(vbat)-min(v(x09.xlp.g),v(x09.xlp.sg))),abs(v(vbat)-min(v(op09),v(x09.xlp.so))))))') from={t0} to={t1+tp}
+.meas tran vgrn09 max par('max(max(max(max(abs(v(x09.xln.g)-v(on09)),abs(v(x09.xln.bt)-v(on09))),max(abs(v(x09.xln.gr)-max(v(x09.xln.bt),v(vbat))),abs(v(x09.xln.gr)-v(x09.xln.bt)))),max(max(abs(v(x09.xln.bt)-v(x09.xln.sb)),abs(v(x09.xln.bt)-v(x09.xln.rb))),max(abs(v(x09.xln.bt)-v(x09.xln.fb)),abs(v(vbat)-min(v(x09.xln.rb),v(x09.xln.csr)))))),max(max(abs(v(vbat)-min(v(x09.xln.sb),v(x09.xln.css))),abs(v(vbat)-min(v(x09.xln.fb),v(x09.xln.csf)))),max(abs(v(vbat)-min(v(x09.xln.g),v(x09.xln.sg))),abs(v(vbat)-min(v(on09),v(x09.xln.so))))))') from={t0} to={t1+tp}
+.meas tran vgs_all_max_v param='max(max(vgs_max_v,max(vgrp45,vgrn45)),max(vgrp09,vgrn09))'
 .meas tran btp_max max v(x75.xlp.bt) from={t0} to={t1+tp}
 .meas tran btn_max max v(x75.xln.bt) from={t0} to={t1+tp}
 .meas tran bt_max_v param='max(btp_max,btn_max)'
