@@ -3,7 +3,10 @@ blk_hbridge: four-phase H-bridge at vdc 0.9, 4.5 and 7.5 V, LC load, 1 kHz
 * comes from a bench source through 20 Ohm with a local 800 pF stand-in for
 * the reservoir. Each electrode is 10 pF || 10 MOhm between outp and outn.
 * 7.5 V is the top of the bridge's range (the pump's 3 x 2.4 V plus margin):
-* there the bootstrap nodes reach their highest and the ratings are read.
+* there the bootstrap nodes reach their highest and the drain ratings are
+* read. The gate ratings are read on all three copies (vgs_all_max_v): the
+* floating input nodes stop one clamp drop under out, with the body effect
+* of bt - out, which droops least at a middle VDC.
 * Control lines: pulse sources (10 ns edges) through 1 kOhm into bench 5 V
 * inverters on vbat (g5v0d10v5, as an ls_up output stage), so each source
 * carries the inverse of its line.
@@ -154,7 +157,7 @@ Rlc09 op09 on09 10meg
 .meas tran fwn09b max par('max(max(max(max(v(x09.xln.q)-v(x09.xln.bt),v(x09.xln.qb)-v(x09.xln.bt)),max(v(x09.xln.xg)-v(x09.xln.bt),v(x09.xln.g)-v(x09.xln.bt))),max(max(v(x09.xln.gr)-v(x09.xln.bt),v(x09.xln.fbn)-v(x09.xln.bt)),max(v(x09.xln.sb)-v(x09.xln.bt),v(x09.xln.rb)-v(x09.xln.bt)))),max(v(x09.xln.fb)-v(x09.xln.bt),v(vbat)-v(x09.xln.bt)))') from={t0} to={t1+tp}
 .meas tran fwn09c max par('max(max(max(max(v(x09.xln.css)-v(x09.xln.sb),v(x09.xln.csr)-v(x09.xln.rb)),max(v(x09.xln.csf)-v(x09.xln.fb),v(x09.xln.sg)-v(x09.xln.g))),max(max(-v(x09.xln.sg),v(on09)-v(vdc09)),max(-v(on09),-v(x09.xln.css)))),max(max(-v(x09.xln.csr),-v(x09.xln.csf)),-v(x09.xln.so)))') from={t0} to={t1+tp}
 .meas tran fwd_max_v param='max(max(max(max(fwp75a,fwp75b),max(fwp75c,fwn75a)),max(max(fwn75b,fwn75c),max(fwp09a,fwp09b))),max(max(fwp09c,fwn09a),max(fwn09b,fwn09c)))'
-* ratings at 7.5 V (read at fast, vbat 3.3 V). Only the devices that span
+* ratings at 7.5 V (rows hbridge_vds, hbridge_vgs). Only the devices that span
 * the floating and the vbat domains, or the switches, can see more than
 * vbat; the others lie inside one domain (|V| <= bt - out or vbat).
 *   vds: |Vds| and |Vdb| of the high and low side (vdc - out, out), the three
@@ -162,7 +165,8 @@ Rlc09 op09 on09 10meg
 *        switch (bt - vbat; body bt) and the out sense NMOS (out - so; its
 *        Vdb is out)
 *   vgs: |Vgs| and |Vgb| of the high side (g - out), the floating domain
-*        (bt - out), the refresh switch (gr against the higher of bt and
+*        (bt - out, and bt against the input nodes sb, rb, fb, the gates
+*        of its input PMOS and clamps), the refresh switch (gr against the higher of bt and
 *        vbat, and against its body bt), the cascodes, the gate sense and
 *        the out sense NMOS (vbat against the lower of drain and source)
 .meas tran vdsp75 max par('max(max(max(abs(v(vdc75)-v(op75)),abs(v(op75))),max(abs(v(x75.xlp.rb)-v(x75.xlp.csr)),abs(v(x75.xlp.sb)-v(x75.xlp.css)))),max(max(abs(v(x75.xlp.fb)-v(x75.xlp.csf)),abs(v(x75.xlp.g)-v(x75.xlp.sg))),max(abs(v(x75.xlp.bt)-v(vbat)),abs(v(op75)-v(x75.xlp.so)))))') from={t0} to={t1+tp}

@@ -58,9 +58,9 @@
 *
 * Ratings at vdc 7.5 V, vbat 3.3 V: bt reaches vdc + vbat = 10.8 V. Every
 * device touching bt or a floating node either lies inside the floating
-* domain (|V| <= bt - out = vbat; the gates on sb, rb, fb see up to
-* vbat + ~1.3 V) or is a cascode (or the gate sense NMOS) whose p-well and
-* deep n-well are tied to its source, which stays at >= ~2 V whenever its
+* domain (|V| <= bt - out = vbat; the gates on sb, rb, fb see bt - out plus
+* one clamp drop, below) or is a cascode (or the gate sense NMOS) whose
+* p-well and deep n-well are tied to its source, which stays at >= ~2 V whenever its
 * drain is high (at vbat while idle; gate on vbat), so drain - source stays
 * <= ~8.5 V.
 *
@@ -170,13 +170,13 @@ XNss sg hb so vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=36.122 as=0.122 pd=
 XCss sb vbat css css sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPcs css vss vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMss css se vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=28.122 as=0.122 pd=21.42 ps=1.42
-* reset: rb to vss while hs is low. Switch W=0.42 L=2 (31-38 uA) against
+* reset: rb to vss while hs is low. Switch W=0.42 L=2 (31-38 uA over the
+* corners, 51 uA with slow devices at -40 C and a 3.3 V cell) against
 * rb's 2-3 uA keeper; once the latch has reset the keeper is off, and the
 * switch passes only what rb's clamp draws from out while out is above
-* |Vtp| (it helps the discharge). Its clamp is sized for that current (at
-* W=0.42 L=1 it needed ~3 V: bt - rb reached 5.6 V). L=2, not longer: the
-* gate of an L=8 switch kicked its source (csr) 0.3 V under vss as hs rose
-* and the run stopped at fast.
+* |Vtp| (it helps the discharge). Its clamp is sized for that current
+* (below). L=2, not longer: the gate of an L=8 switch kicked its source
+* (csr) 0.3 V under vss as hs rose and the run stopped at fast.
 XCsr rb vbat csr csr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPcr csr hb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsr csr hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=28.122 as=0.122 pd=21.42 ps=1.42
@@ -186,24 +186,41 @@ XCsf fb vbat csf csf sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XPcf csf sob vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsf csf sob vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=28.122 as=0.122 pd=21.42 ps=1.42
 * ---- floating input nodes. Pull-ups W=0.42 L=8 (2-3 uA at Vsg 2.7-3.3 V)
-* unless said; clamps: diode-connected PMOS from out, so the node stays
-* >= out - |Vtp| - (drop at the pull-down current): W=2 L=0.5 passes the set
-* current (<= 38 uA) at Vsg <= 1.5 V, so the gates on sb and rb see at most
-* vbat + 1.5 V. All p+ in the n-well on bt.
+* unless said; clamps: diode-connected PMOS from out (gate and drain on the
+* node), so the node stays >= out - |Vtp| - (its drop at the pull-down
+* current), and a gate on the node sees at most (bt - out) + that drop.
+* The node rises to bt, so the clamp's body is bt, and with its source on
+* out its |Vtp| carries the body effect of bt - out (up to vbat): with slow
+* devices at -40 C and bt - out 2.9 V a W=2 L=0.5 clamp needs 1.65 V at
+* 1 uA and 2.29 V at 50 uA, against 1.13 and 1.78 V with no body effect
+* (DC sweep of the kit model). No clamp without it fits: an NMOS puts an n+
+* junction on the node (forward in the p-well on out once the node is
+* pulled under out), or its gate on out over the substrate (out reaches
+* vdc, past the gate rating). So each clamp is sized for the current it
+* carries. All p+ in the n-well on bt.
 * sb: pull-up always on (gate out): it fights the set only for the few ns
-* the set is on (~0.1 pC)
+* the set is on (~0.1 pC). Clamp W=2 L=0.5: it carries the set current
+* only for the few ns between out starting to rise and the set's release
+* (bt - sb <= 3.02 V in blk_hbridge at slow, -40 C, 3.3 V)
 XPsu sb out bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPsc sb sb out bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * rb: keeper while set (gate qb), lifted by the set itself (gate sb, W=1
-* L=1, ~50 uA) so that the input PMOS on qb is off before qb must fall
+* L=1, ~50 uA) so that the input PMOS on qb is off before qb must fall.
+* Clamp W=8 L=0.5: it carries the whole reset current (up to 51 uA) from the
+* reset until the discharge has taken out under |Vtp|, and there rb stops
+* ~1.9 V under out with slow devices at -40 C and a 3.3 V cell, so XPir
+* sees bt - rb <= 4.65 V over VDC 0.9 to 7.5 V (blk_hbridge and VDC copies
+* at 1.5 to 6 V, 18 process, temperature and cell crossings, signoff sim,
+* schematic; doc/failures.md 69).
 XPrk rb qb bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPrl rb sb bt bt sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPrc rb rb out bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPrc rb rb out bt sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * fb: keeper while no refresh is asked (gate fbn); restored by the set
 * itself (gate sb, W=1 L=1), at the same time as the latch flips, so that
 * gr (Pr off) is up before g can rise and no device fights for it. Its
 * pull-down is enabled only with out under ~1 V, so its clamp W=1 L=0.5
-* carries current only when out is kicked up while it is held.
+* carries current only when out is kicked up while it is held (bt - fb
+* <= 3.68 V in blk_hbridge at slow, -40 C, 3.3 V).
 XPfk fb fbn bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPf2 fb sb bt bt sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPfc fb fb out bt sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -210,3 +210,9 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - substrate NMOS window clamps (doc/failures.md 68)
      - rating_gate_pump3x, rating_gate_pump2x
      - met in CI (4.77 V at slow) and at 18 crossings each (signoff sim, schematic)
+   * - P2
+     - the bridge's latch input PMOS past 5 V at each reset: 3.3 V cell, cold, VDC near 4.5 V
+     - high
+     - rb's clamp XPrc W=8 (doc/failures.md 69)
+     - rating_gate_hbridge (blk_hbridge, three VDC copies)
+     - met at 18 crossings (4.65 V at slow, signoff sim, schematic); CI: README

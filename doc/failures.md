@@ -677,3 +677,34 @@ one with delay lines. Its failures are kept here for the next attempt.
     has fallen), which blk_pump_3x and blk_pump_2x follow, the ack's delay outlasts the window
     and those runs did not show it (before the fix: 4.74 V at 2.7 V; at 3.3 V the window latch
     set the figure, 5.00 V).
+## hbridge input clamps with a 3.3 V cell
+69. **The bridge's latch input PMOS past the gate rating at each reset** (blk_hbridge, signoff
+    sim, schematic, revision 7076c6c: rating_gate_hbridge 5.029 V at slow with a 3.3 V cell,
+    on the 4.5 V copy, 4.904 V on the 7.5 V copy, which alone hbridge_vgs reads; over slow /
+    tt / fast x -40 / 27 / 125 C x 2.7 / 3.3 V 3.67 to 5.03 V, 4.90 to 5.03 V with a 3.3 V cell
+    at -40 C; stress_1v5 at slow with a 3.3 V cell: XPir and XPrc of the P leg 4.965 V, the
+    largest of the macro). As hs falls, the reset switch (51 uA with slow devices at -40 C and
+    a 3.3 V cell) pulls rb down until the clamp XPrc (diode-connected PMOS from out, W=2 L=0.5,
+    body bt) carries it; rb stopped 2.27 V under out with bt - out still at 2.75 V, and XPir
+    saw (bt - out) + 2.27 V. The figure falls to 4.91 V as the reset takes its charge from bt
+    and holds there while the discharge takes out down. Cause: the clamp's source is out and its
+    body bt, so its threshold carries the body effect of bt - out (DC sweep of the kit model, ss,
+    -40 C, bt - out 2.9 V: 2.29 V at 50 uA, 1.78 V with no body effect); the netlist comment's
+    bound, vbat + ~1.3 V, had none. bt - out is largest at a middle VDC, where the bootstrap
+    droops least over a high half period. The bench read the rating at 7.5 V alone, and the
+    corners pair the 3.3 V cell only with fast devices at 125 C. The clamps of sb and fb carry
+    little current (bt - sb 3.01 V, bt - fb 3.67 V in the same run) and stay. Fix, one attempt:
+    XPrc W=8 L=0.5, so rb stops 1.89 V under out (same run). No clamp without the body effect
+    fits: the node rises to bt, an NMOS clamp puts an n+ junction on it or its gate on out
+    over the substrate. Runs with the fix (signoff sim, schematic): rating_gate_hbridge 4.65 V
+    at slow, -40 C, 3.3 V; 3.37 to 4.65 V over the 18 crossings; the same bench with its
+    copies at 6.0 / 5.0 / 2.5 V and 5.5 / 3.5 / 1.5 V (not committed), 18 crossings each: 4.64
+    and 4.66 V at most. Over the 18 crossings, against before: hbridge_fwd 0.168-0.248 V
+    (0.168-0.249), hbridge_rms -3.08 to -3.06 % as before, turn-off 0.3-0.8 ns later (7.6 to
+    24.9 ns), turn-on as before, hbridge_vds 8.07 V (8.04). stress_1v5 at slow, 3.3 V cell:
+    the bridge's largest 4.58 V, the macro's 4.76 V (pump_core's XPbvd). stress and stress_1v5
+    at slow / tt / fast: junction_fwd 1.123 / 1.041 / 0.891 V, pump_vmin -1.000 / -1.046 /
+    -1.689 V, rating_core 2.0775 V at fast; _1v5 1.182 / 1.106 / 0.946 V, -0.967 / -1.032 /
+    -1.690 V, 2.0774 V, as in the CI of 7e049c1. reg_1v5 and reg_2v4 at slow, tt and fast:
+    every row met (bridge -3.08 to -3.07 %, polarity 99.95 to 100.01 %, the latches held
+    their state under the whole-driver options).
