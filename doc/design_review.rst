@@ -93,8 +93,8 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - controller co-simulated in the whole-driver decks (d_cosim, Icarus); ls_up with 13 MOS;
        one solver setting; bench times recorded
      - README bench table; points_per_period printed by the regulation benches
-     - open: 56 to 157 time points per pump period (budget 250) and every whole-driver bench in
-       CI, but a 1.15 ms run takes 4.1 minutes alone (target 3) and the CI of 7e049c1 219
+     - open: 57 to 157 time points per pump period (budget 250) and every whole-driver bench in
+       CI, but a 1.15 ms run takes 4.1 minutes alone (target 3) and the CI of 56927ad 248
        CPU-minutes on eight cores (aim 150; the two-core run not made): the cost is per time
        point, set by the device count, and the stress benches take the largest share (README;
        signoff/pending ci-budget). The latches that the loose options flipped inside one step
@@ -143,7 +143,7 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
        stress and stress_1v5 (pump_vmin, junction_fwd)
      - controller met in CI (ctrl_bench, blk_ctrl_ch); pump_start met at slow, tt and fast
        with the bench that follows the controller's start (rise_min_mv 19.2 to 23.8,
-       schematic); stress and stress_1v5 at slow, tt and fast (CI of 7e049c1): pump_vmin -0.97
+       schematic); stress and stress_1v5 at slow, tt and fast (CI of 56927ad): pump_vmin -0.97
        to -1.69 V and junction_fwd 0.89 to 1.18 V missed, open (signoff/pending)
    * - F2
      - the limit cycle at VREF 0.3 V is wider than the ramp-down band at fast
@@ -157,8 +157,8 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - high
      - as F1; blk_pump probes every device on a flying-capacitor top
      - stress_1v5 (start at 1.5 V, every entry); blk_pump vtop figures
-     - stress_1v5 at slow, tt and fast (CI of 7e049c1): rating_mim_1v5 met (3.89 V at fast);
-       rating_gate_1v5 met, 4.24 to 4.58 V (the gate-drive PMOS of the vdc switches moved into
+     - stress_1v5 at slow, tt and fast (CI of 56927ad): rating_mim_1v5 met (3.89 V at fast);
+       rating_gate_1v5 met, 4.08 to 4.59 V (the gate-drive PMOS of the vdc switches moved into
        the domain wells, selectors gated by the domain tops, NMOS window clamps: doc/failures.md
        64, 68)
    * - F4
@@ -166,12 +166,12 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - high
      - MOS switches for the precharge, the window clamps and the bridge's bootstrap refresh
      - junction_fwd (stress); blk_hbridge prints fwd_max_v
-     - bridge done: MOS refresh, fwd_max_v 0.23 V at every corner (blk_hbridge;
+     - bridge done: MOS refresh, fwd_max_v 0.17 to 0.24 V in CI (blk_hbridge;
        doc/failures.md 39-51); pump core: no p+/n-well diode left (MOS precharge and MOS
        window clamps) and the selector wells that tie are held by keepers (doc/failures.md
        61), but the stress runs still show forward junctions of selector wells, stack nodes
        and domain latch nodes at the lifts, 0.89 to 1.12 V at slow, tt and fast (CI of
-       7e049c1; doc/failures.md 58): open; junction_fwd in CI (signoff/pending)
+       56927ad; doc/failures.md 58): open; junction_fwd in CI (signoff/pending)
    * - L1
      - reg_0v3's window depends on where the limit cycles fall
      - medium
@@ -215,4 +215,4 @@ prints. CI = the sign-off run of ``make check`` on this revision (README names t
      - high
      - rb's clamp XPrc W=8 (doc/failures.md 69)
      - rating_gate_hbridge (blk_hbridge, three VDC copies)
-     - met at 18 crossings (4.65 V at slow, signoff sim, schematic); CI: README
+     - met in CI (4.65 V at slow) and at 18 crossings (signoff sim, schematic)
