@@ -166,19 +166,18 @@ Rlc09 op09 on09 10meg
 *        Vdb is out)
 *   vgs: |Vgs| and |Vgb| of the high side (g - out), the floating domain
 *        (bt - out, and bt against the input nodes sb, rb, fb, the gates
-*        of its input PMOS and clamps), the refresh switch (gr against the higher of bt and
-*        vbat, and against its body bt), the cascodes, the gate sense and
-*        the out sense NMOS (vbat against the lower of drain and source)
+*        of its input PMOS and clamps), the refresh switch (gr against the
+*        higher of bt and vbat, and against its body bt), the cascodes, the
+*        gate sense and the out sense NMOS (vbat against the lower of drain
+*        and source)
 .meas tran vdsp75 max par('max(max(max(abs(v(vdc75)-v(op75)),abs(v(op75))),max(abs(v(x75.xlp.rb)-v(x75.xlp.csr)),abs(v(x75.xlp.sb)-v(x75.xlp.css)))),max(max(abs(v(x75.xlp.fb)-v(x75.xlp.csf)),abs(v(x75.xlp.g)-v(x75.xlp.sg))),max(abs(v(x75.xlp.bt)-v(vbat)),abs(v(op75)-v(x75.xlp.so)))))') from={t0} to={t1+tp}
 .meas tran vgsp75 max par('max(max(max(max(abs(v(x75.xlp.g)-v(op75)),abs(v(x75.xlp.bt)-v(op75))),max(abs(v(x75.xlp.gr)-max(v(x75.xlp.bt),v(vbat))),abs(v(x75.xlp.gr)-v(x75.xlp.bt)))),max(max(abs(v(x75.xlp.bt)-v(x75.xlp.sb)),abs(v(x75.xlp.bt)-v(x75.xlp.rb))),max(abs(v(x75.xlp.bt)-v(x75.xlp.fb)),abs(v(vbat)-min(v(x75.xlp.rb),v(x75.xlp.csr)))))),max(max(abs(v(vbat)-min(v(x75.xlp.sb),v(x75.xlp.css))),abs(v(vbat)-min(v(x75.xlp.fb),v(x75.xlp.csf)))),max(abs(v(vbat)-min(v(x75.xlp.g),v(x75.xlp.sg))),abs(v(vbat)-min(v(op75),v(x75.xlp.so))))))') from={t0} to={t1+tp}
 .meas tran vdsn75 max par('max(max(max(abs(v(vdc75)-v(on75)),abs(v(on75))),max(abs(v(x75.xln.rb)-v(x75.xln.csr)),abs(v(x75.xln.sb)-v(x75.xln.css)))),max(max(abs(v(x75.xln.fb)-v(x75.xln.csf)),abs(v(x75.xln.g)-v(x75.xln.sg))),max(abs(v(x75.xln.bt)-v(vbat)),abs(v(on75)-v(x75.xln.so)))))') from={t0} to={t1+tp}
 .meas tran vgsn75 max par('max(max(max(max(abs(v(x75.xln.g)-v(on75)),abs(v(x75.xln.bt)-v(on75))),max(abs(v(x75.xln.gr)-max(v(x75.xln.bt),v(vbat))),abs(v(x75.xln.gr)-v(x75.xln.bt)))),max(max(abs(v(x75.xln.bt)-v(x75.xln.sb)),abs(v(x75.xln.bt)-v(x75.xln.rb))),max(abs(v(x75.xln.bt)-v(x75.xln.fb)),abs(v(vbat)-min(v(x75.xln.rb),v(x75.xln.csr)))))),max(max(abs(v(vbat)-min(v(x75.xln.sb),v(x75.xln.css))),abs(v(vbat)-min(v(x75.xln.fb),v(x75.xln.csf)))),max(abs(v(vbat)-min(v(x75.xln.g),v(x75.xln.sg))),abs(v(vbat)-min(v(on75),v(x75.xln.so))))))') from={t0} to={t1+tp}
 .meas tran vds_max_v param='max(vdsp75,vdsn75)'
 .meas tran vgs_max_v param='max(vgsp75,vgsn75)'
-* the same gate terms over all three VDC copies: the clamps of the floating
-* input nodes hold them one threshold (with the body effect of bt - out)
-* under out, and bt - out is the largest at a middle VDC, where the
-* bootstrap droops least (row rating_gate_hbridge, read with a 3.3 V cell)
+* the same gate terms on the 4.5 V and 0.9 V copies (see the header; row
+* rating_gate_hbridge, read with a 3.3 V cell)
 .meas tran vgrp45 max par('max(max(max(max(abs(v(x45.xlp.g)-v(op45)),abs(v(x45.xlp.bt)-v(op45))),max(abs(v(x45.xlp.gr)-max(v(x45.xlp.bt),v(vbat))),abs(v(x45.xlp.gr)-v(x45.xlp.bt)))),max(max(abs(v(x45.xlp.bt)-v(x45.xlp.sb)),abs(v(x45.xlp.bt)-v(x45.xlp.rb))),max(abs(v(x45.xlp.bt)-v(x45.xlp.fb)),abs(v(vbat)-min(v(x45.xlp.rb),v(x45.xlp.csr)))))),max(max(abs(v(vbat)-min(v(x45.xlp.sb),v(x45.xlp.css))),abs(v(vbat)-min(v(x45.xlp.fb),v(x45.xlp.csf)))),max(abs(v(vbat)-min(v(x45.xlp.g),v(x45.xlp.sg))),abs(v(vbat)-min(v(op45),v(x45.xlp.so))))))') from={t0} to={t1+tp}
 .meas tran vgrn45 max par('max(max(max(max(abs(v(x45.xln.g)-v(on45)),abs(v(x45.xln.bt)-v(on45))),max(abs(v(x45.xln.gr)-max(v(x45.xln.bt),v(vbat))),abs(v(x45.xln.gr)-v(x45.xln.bt)))),max(max(abs(v(x45.xln.bt)-v(x45.xln.sb)),abs(v(x45.xln.bt)-v(x45.xln.rb))),max(abs(v(x45.xln.bt)-v(x45.xln.fb)),abs(v(vbat)-min(v(x45.xln.rb),v(x45.xln.csr)))))),max(max(abs(v(vbat)-min(v(x45.xln.sb),v(x45.xln.css))),abs(v(vbat)-min(v(x45.xln.fb),v(x45.xln.csf)))),max(abs(v(vbat)-min(v(x45.xln.g),v(x45.xln.sg))),abs(v(vbat)-min(v(on45),v(x45.xln.so))))))') from={t0} to={t1+tp}
 .meas tran vgrp09 max par('max(max(max(max(abs(v(x09.xlp.g)-v(op09)),abs(v(x09.xlp.bt)-v(op09))),max(abs(v(x09.xlp.gr)-max(v(x09.xlp.bt),v(vbat))),abs(v(x09.xlp.gr)-v(x09.xlp.bt)))),max(max(abs(v(x09.xlp.bt)-v(x09.xlp.sb)),abs(v(x09.xlp.bt)-v(x09.xlp.rb))),max(abs(v(x09.xlp.bt)-v(x09.xlp.fb)),abs(v(vbat)-min(v(x09.xlp.rb),v(x09.xlp.csr)))))),max(max(abs(v(vbat)-min(v(x09.xlp.sb),v(x09.xlp.css))),abs(v(vbat)-min(v(x09.xlp.fb),v(x09.xlp.csf)))),max(abs(v(vbat)-min(v(x09.xlp.g),v(x09.xlp.sg))),abs(v(vbat)-min(v(op09),v(x09.xlp.so))))))') from={t0} to={t1+tp}
