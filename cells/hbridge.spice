@@ -60,9 +60,9 @@
 * device touching bt or a floating node either lies inside the floating
 * domain (|V| <= bt - out = vbat; the gates on sb, rb, fb see bt - out plus
 * one clamp drop, below) or is a cascode (or the gate sense NMOS) whose
-* p-well and deep n-well are tied to its source, which stays at >= ~2 V whenever its
-* drain is high (at vbat while idle; gate on vbat), so drain - source stays
-* <= ~8.5 V.
+* p-well and deep n-well are tied to its source, which stays at >= ~2 V
+* whenever its drain is high (at vbat while idle; gate on vbat), so
+* drain - source stays <= ~8.5 V.
 *
 * Junction areas: ad = as = W*0.29 um, pd = ps = 2*(W+0.29) um.
 * Well junctions use diode_pw2nd_11v0 (rs_int=0), not the kit's parasitic
